@@ -1,0 +1,19 @@
+channel distortion at 1 MHz and 1 Vpp differential output
+.param fb_hz={fs_mhz*1e6/2.4545}
+.param range_bit={fs_mhz > 20 ? 1 : 0}
+.include benches/channel_fixture.inc
+
+* 0.5 V peak differential in, the channel gain at 1 MHz is one
+vsp sp 0 dc 1.75 ac 0.5 sin(1.75 0.25 1meg)
+vsn sn 0 dc 1.75 ac 0.5 180 sin(1.75 -0.25 1meg)
+rsp sp inp 1k
+rsn sn inn 1k
+
+.options method=gear reltol=1e-4
+.control
+.include benches/trim_search.ctl
+save v(outp) v(outn)
+tran 2n 6u 0 2n
+write thd.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,84 @@
+* trim code search, included in the .control block of every channel bench
+* needs .csparam trim_fb (band edge, Hz) and trim_target (dB), the channel output on outp/outn,
+* and the input sources' ac magnitudes set; leaves the circuit at the chosen code
+set trim_low = 0
+set trim_high = 15
+set trim_step = 0
+set trim_searching = 1
+let trim_f1 = trim_fb / 10
+let trim_f3 = 2.9 * trim_fb
+set trim_f1 = "$&trim_f1"
+set trim_f3 = "$&trim_f3"
+set trim_fb = "$&trim_fb"
+set trim_target = "$&trim_target"
+
+while $trim_searching = 1
+  if $trim_step = 0
+    set trim_code = $trim_low
+  else
+    if $trim_step = 1
+      set trim_code = $trim_high
+    else
+      let trim_mid = floor(($trim_low + $trim_high) / 2)
+      set trim_code = "$&trim_mid"
+    end
+  end
+  alterparam code = $trim_code
+  reset
+  * three points put the middle one exactly at 1.5 fb
+  ac lin 3 $trim_f1 $trim_f3
+  let trim_out = v(outp) - v(outn)
+  let trim_gain = vdb(trim_out)[1] - vdb(trim_out)[0]
+  set trim_gain = "$&trim_gain"
+  echo "trim step $trim_step code $trim_code gain $trim_gain dB"
+
+  if $trim_step = 0
+    set trim_gain_low = $trim_gain
+  end
+  if $trim_step = 1
+    set trim_gain_high = $trim_gain
+    if $trim_gain_high < $trim_gain_low
+      echo "error: trim gain falls with the code ($trim_gain_low to $trim_gain_high dB)"
+      quit 1
+    end
+  end
+  if $trim_step > 1
+    if $trim_gain < $trim_target
+      set trim_low = $trim_code
+      set trim_gain_low = $trim_gain
+    else
+      set trim_high = $trim_code
+      set trim_gain_high = $trim_gain
+    end
+  end
+  let trim_step = $trim_step + 1
+  set trim_step = "$&trim_step"
+
+  let trim_width = $trim_high - $trim_low
+  if $trim_step > 1
+    if trim_width < 2
+      set trim_searching = 0
+    end
+    if $trim_gain_low > $trim_target
+      set trim_searching = 0
+      set trim_high = $trim_low
+    end
+    if $trim_gain_high < $trim_target
+      set trim_searching = 0
+      set trim_low = $trim_high
+    end
+  end
+  destroy all
+end
+
+* nearer end of the final bracket
+let trim_error_low = abs($trim_gain_low - $trim_target)
+let trim_error_high = abs($trim_gain_high - $trim_target)
+if trim_error_low <= trim_error_high
+  set trim_code = $trim_low
+else
+  set trim_code = $trim_high
+end
+alterparam code = $trim_code
+reset
+echo "trim_code = $trim_code"

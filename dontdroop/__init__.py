@@ -1,0 +1,1 @@
+"""Measurement and fit code of the dontdroop reconstruction filter."""

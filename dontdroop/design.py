@@ -1,0 +1,293 @@
+"""Ladder and equaliser element values from the measured transconductor.
+
+The channel is solved as a nodal network of transconductors, each with its
+measured transconductance, parasitic pole, output conductance and input and
+output capacitance, plus the source, the load and the wire loads.  The
+capacitors and the terminating ratios are then adjusted until the network's
+response equals the ideal cascade in both ranges, which absorbs every
+parasitic pole, the output pole and the load.
+"""
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import fit, ideal
+
+BAND_EDGE_HZ = {0: 5.5e6, 1: 11e6}
+SOURCE_CONDUCTANCE = 1 / 1e3
+LOAD_CAPACITANCE = 2e-12
+LOAD_CONDUCTANCE = 1 / 50e3
+CAP_AREA = 1.5e-15        # F per um^2, cap_cmim typical
+CAP_PERIMETER = 40e-18    # F per um
+
+NODES = ("in", "n1", "nl", "n3", "v1", "v2", "out")
+
+# cells: name, source node, destination node, sign
+CELLS = (
+    ("k_in", "in", "n1", +1),
+    ("k_t1", "n1", "n1", -1),
+    ("k_r1", "nl", "n1", -1),
+    ("k_w1", "n1", "nl", +1),
+    ("k_w3", "n3", "nl", -1),
+    ("k_r3", "nl", "n3", +1),
+    ("k_t3", "n3", "n3", -1),
+    ("k_e1", "v2", "v1", -1),
+    ("k_e4", "v1", "v2", +1),
+    ("k_e2", "out", "v2", -1),
+    ("k_e5", "n3", "v2", +1),
+    ("k_e3", "v2", "out", +1),
+    ("k_ef", "n3", "out", +1),
+    ("k_et", "out", "out", -1),
+)
+
+# capacitors: name, node, other node (None for ground)
+CAPACITORS = (
+    ("c1_f", "n1", None),
+    ("cl_f", "nl", None),
+    ("c3_f", "n3", None),
+    ("c2_f", "n1", "n3"),
+    ("ce1_f", "v1", None),
+    ("ce2_f", "v2", None),
+)
+
+# estimated wire loads per side, as placed in ladder.spice and equaliser.spice
+WIRE_LOADS = {"n1": 25e-15, "nl": 20e-15, "n3": 25e-15, "v1": 15e-15, "v2": 20e-15, "out": 20e-15}
+
+# values the solver adjusts, the rest stay at their swing-scaled nominal
+FREE = ("c1_f", "cl_f", "c3_f", "c2_f", "ce1_f", "ce2_f", "k_e2", "k_e5")
+
+
+@dataclass(frozen=True)
+class Cell:
+    """Transconductor at k = 1: G and parasitic pole per range, output conductance, capacitances."""
+
+    g: dict
+    pole_hz: dict
+    gout: float
+    cin: float
+    cout: float
+
+    def transconductance(self, freq, range_bit):
+        return self.g[range_bit] / (1 + 1j * freq / self.pole_hz[range_bit])
+
+
+def ideal_cell(g_range1=200e-6):
+    return Cell(g={0: g_range1 / 2, 1: g_range1}, pole_hz={0: math.inf, 1: math.inf},
+                gout=0.0, cin=0.0, cout=0.0)
+
+
+def read_cell(path):
+    """Cell figures from the transconductor bench's values.csv (name and value columns)."""
+    figures = {}
+    try:
+        with open(path, newline="") as stream:
+            for row in csv.DictReader(stream):
+                name = row.get("figure") or row.get("name")
+                value = row.get("value")
+                if name is None or value is None:
+                    raise ValueError(f"{path}: no figure/value columns")
+                figures[name.split(".")[-1]] = float(value)
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    needed = ("g_us_range0", "g_us_range1", "pole_mhz_range0", "pole_mhz_range1",
+              "gout_us", "cin_ff", "cout_ff")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return Cell(g={0: figures["g_us_range0"] * 1e-6, 1: figures["g_us_range1"] * 1e-6},
+                pole_hz={0: figures["pole_mhz_range0"] * 1e6, 1: figures["pole_mhz_range1"] * 1e6},
+                gout=figures["gout_us"] * 1e-6, cin=figures["cin_ff"] * 1e-15,
+                cout=figures["cout_ff"] * 1e-15)
+
+
+def nominal(cell, coefficients):
+    """Ideal element values for the range-1 G, before parasitics are absorbed."""
+    g = cell.g[1]
+    fb = BAND_EDGE_HZ[1]
+    omega_c = 2 * math.pi * ideal.RIPPLE_EDGE_OVER_FB * fb
+    values = {"k_in": 2.0, "k_t1": 1.0, "k_r1": 2.0, "k_w1": 1.0, "k_w3": 1.0, "k_r3": 2.0, "k_t3": 1.0}
+    values["c1_f"] = ideal.C1 * g / omega_c
+    values["c3_f"] = ideal.C3 * g / omega_c
+    values["c2_f"] = ideal.C2 * g / omega_c
+    values["cl_f"] = values["k_r1"] * values["k_w1"] * ideal.L2 * g / omega_c
+
+    # equaliser: g1 g4 / (C1 C2) = w0^2, b = g2 g3 / (C2 gT), a = g3 g5 / (C2 gF)
+    omega_0 = 2 * math.pi * coefficients.f0_over_fb * fb
+    values.update(k_ef=2.0, k_et=2.0, k_e1=0.35, k_e4=0.35, k_e3=1.3)
+    values["ce1_f"] = values["k_e1"] * g / omega_0
+    values["ce2_f"] = values["k_e4"] * g / omega_0
+    k_ratio = values["ce2_f"] * omega_0 / g
+    values["k_e2"] = k_ratio * values["k_et"] / (coefficients.q_pole * values["k_e3"])
+    values["k_e5"] = k_ratio * values["k_ef"] / (coefficients.q_zero * values["k_e3"])
+    return values
+
+
+def node_voltages(freq, values, cell, range_bit):
+    """Differential node voltages for a unit source behind 1 kohm per side."""
+    index = {node: position for position, node in enumerate(NODES)}
+    size = len(NODES)
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    admittance = np.zeros((len(s), size, size), dtype=complex)
+    excitation = np.zeros((len(s), size), dtype=complex)
+
+    def add(row, column, value):
+        admittance[:, index[row], index[column]] += value
+
+    add("in", "in", SOURCE_CONDUCTANCE)
+    excitation[:, index["in"]] = SOURCE_CONDUCTANCE
+
+    gm = cell.transconductance(np.asarray(freq, dtype=float), range_bit)
+    for name, source, destination, sign in CELLS:
+        k = values[name]
+        add(destination, source, -sign * k * gm)
+        add(destination, destination, k * (cell.gout + s * cell.cout))
+        add(source, source, k * s * cell.cin)
+
+    for name, node, other in CAPACITORS:
+        add(node, node, s * values[name])
+        if other is not None:
+            add(other, other, s * values[name])
+            add(node, other, -s * values[name])
+            add(other, node, -s * values[name])
+
+    for node, capacitance in WIRE_LOADS.items():
+        add(node, node, s * capacitance)
+    add("out", "out", LOAD_CONDUCTANCE + s * LOAD_CAPACITANCE)
+
+    solution = np.linalg.solve(admittance, excitation[..., None])[..., 0]
+    return {node: solution[:, index[node]] for node in NODES}
+
+
+def channel_response(freq, values, cell, range_bit):
+    return node_voltages(freq, values, cell, range_bit)["out"]
+
+
+def _grid(fb):
+    return fb * np.concatenate([np.geomspace(0.05, 1.6, 48), np.linspace(2.3, 3.2, 10)])
+
+
+def _residuals(values, cell, coefficients):
+    residuals = []
+    for range_bit, fb in BAND_EDGE_HZ.items():
+        freq = _grid(fb)
+        target = ideal.cascade(freq, fb, coefficients)
+        actual = channel_response(freq, values, cell, range_bit)
+        ratio = actual / target
+        ratio = ratio / ratio[0]
+        weight = np.where(freq < 2 * fb, 1.0, 0.1)
+        residuals.append(weight * 20 * np.log10(np.abs(ratio)))
+    return np.concatenate(residuals)
+
+
+def solve(cell, coefficients=None):
+    """Element values that make the network match the ideal cascade in both ranges."""
+    coefficients = coefficients or fit.COEFFICIENTS
+    start = nominal(cell, coefficients)
+
+    # parasitic capacitance on each node comes out of its capacitor
+    parasitic = {node: WIRE_LOADS.get(node, 0.0) for node in NODES}
+    for name, source, destination, _ in CELLS:
+        parasitic[destination] += start[name] * cell.cout
+        parasitic[source] += start[name] * cell.cin
+    for name, node, other in CAPACITORS:
+        if other is None:
+            start[name] = max(start[name] - parasitic[node], 0.05 * start[name])
+
+    scale = np.array([start[name] for name in FREE])
+
+    # terminations take up the output conductance of the cells on their node
+    on_node = {"n1": ("k_in", "k_t1", "k_r1"), "n3": ("k_r3", "k_t3")}
+    for termination, node in (("k_t1", "n1"), ("k_t3", "n3")):
+        start[termination] -= sum(start[name] for name in on_node[node]) * cell.gout / cell.g[1]
+
+    # the feedforward follows the termination so the DC gain stays at one with the load
+    def unpack(x):
+        values = dict(start)
+        values.update({name: value for name, value in zip(FREE, x * scale)})
+        values["k_ef"] = values["k_et"] + (LOAD_CONDUCTANCE + (values["k_e3"] + 2 * values["k_et"]) * cell.gout) / cell.g[1]
+        return values
+
+    # a light pull towards the nominal values keeps the solution unique
+    def residuals(x):
+        return np.concatenate([_residuals(unpack(x), cell, coefficients), 0.02 * (x - 1)])
+
+    result = least_squares(residuals, np.ones(len(FREE)),
+                           bounds=(0.5, 1.5), x_scale=1.0, max_nfev=400)
+    if not result.success:
+        raise RuntimeError(f"design solve failed: {result.message}")
+    return unpack(result.x)
+
+
+def flatness_residual_db(values, cell, coefficients, range_bit):
+    """Flatness with the DAC sinc, DC to fb, of the solved network."""
+    fb = BAND_EDGE_HZ[range_bit]
+    freq = np.linspace(fb / 100, fb, 200)
+    h = channel_response(freq, values, cell, range_bit) * np.sinc(freq / (ideal.FS_OVER_FB * fb))
+    db = 20 * np.log10(np.abs(h))
+    return float((db.max() - db.min()) / 2)
+
+
+def node_peaks(values, cell, range_bit):
+    """Peak of each internal node against the output's peak, over DC to fb."""
+    fb = BAND_EDGE_HZ[range_bit]
+    freq = np.linspace(fb / 100, fb, 200)
+    voltages = node_voltages(freq, values, cell, range_bit)
+    output = np.abs(voltages["out"])
+    return {node: float(np.max(np.abs(voltages[node]) / output)) for node in NODES[1:]}
+
+
+def cap_side_m(capacitance):
+    """Side of a square cap_cmim of this capacitance, in metres."""
+    side_um = (-4 * CAP_PERIMETER + math.sqrt(16 * CAP_PERIMETER ** 2 + 4 * CAP_AREA * capacitance)) / (2 * CAP_AREA)
+    return side_um * 1e-6
+
+
+def write_param(values, cell, coefficients, source, stream):
+    print("* generated by dontdroop/design.py; do not edit by hand", file=stream)
+    print(f"* cell figures from {source}", file=stream)
+    print(f"* G {cell.g[0] * 1e6:.1f} / {cell.g[1] * 1e6:.1f} uS, pole {cell.pole_hz[0] / 1e6:.0f} / "
+          f"{cell.pole_hz[1] / 1e6:.0f} MHz, gout {cell.gout * 1e6:.3f} uS, cin {cell.cin * 1e15:.1f} fF, "
+          f"cout {cell.cout * 1e15:.1f} fF", file=stream)
+    print(f"* equaliser fit f0 {coefficients.f0_over_fb:.4f} fb, Qp {coefficients.q_pole:.3f}, "
+          f"Qz {coefficients.q_zero:.4f}, error {coefficients.error_db:.3f} dB", file=stream)
+    for range_bit in (0, 1):
+        flatness = flatness_residual_db(values, cell, coefficients, range_bit)
+        peaks = ", ".join(f"{node} {peak:.2f}" for node, peak in node_peaks(values, cell, range_bit).items())
+        print(f"* range {range_bit}: solved flatness {flatness:.3f} dB, node peaks against output: {peaks}",
+              file=stream)
+    ks = " ".join(f"{name}={values[name]:.4f}" for name, *_ in CELLS)
+    print(f".param {ks}", file=stream)
+    for name, *_ in CAPACITORS:
+        side = cap_side_m(values[name])
+        print(f".param {name}={values[name]:.4e} {name[:-2]}_w={side:.4e}", file=stream)
+    target = ideal.trim_target_db(BAND_EDGE_HZ[1], coefficients)
+    print(f".param trim_target_db={target:.3f}", file=stream)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--cell", help="values.csv of the transconductor bench")
+    source.add_argument("--ideal-g-us", type=float, help="ideal cells of this range-1 G")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+
+    if arguments.cell:
+        cell, origin = read_cell(arguments.cell), "the transconductor bench at tt"
+    else:
+        cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
+    coefficients = fit.COEFFICIENTS
+    values = solve(cell, coefficients)
+    with open(arguments.output, "w") as stream:
+        write_param(values, cell, coefficients, origin, stream)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,10 @@
+# Test cases
+
+The raw files here were made once by ngspice-45 from the two decks beside them, in a folder whose `.spiceinit` held `set num_threads=1`:
+
+| file | made by |
+|---|---|
+| rc_ac_binary.raw, rc_ac_ascii.raw, rc_tran_binary.raw, rc_tran_ascii.raw | `ngspice -b rc.cir` |
+| rc_multi_binary.raw (an AC and a transient plot) | `ngspice -b -r rc_multi_binary.raw rc_batch.cir` |
+
+Both RC sections have a corner of 1 MHz (1 kΩ, 159.155 pF). The negative side of rc.cir is driven with the opposite sign.
