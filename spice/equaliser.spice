@@ -16,11 +16,16 @@ xe3 v2p v2n outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss 
 xef inp inn outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_ef}
 xet outn outp outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_et}
 
-* integrating capacitors, per side to ground
-xc1p v1p vss cap_cmim w={ce1_w} l={ce1_w}
-xc1n v1n vss cap_cmim w={ce1_w} l={ce1_w}
-xc2p v2p vss cap_cmim w={ce2_w} l={ce2_w}
-xc2n v2n vss cap_cmim w={ce2_w} l={ce2_w}
+* integrating capacitors, per side to ground, each behind a phase-lead rppd
+* whose zero sits on the cells' parasitic pole (R C = 1/wp, the same in both ranges)
+xr1p v1p ce1p_top vss rppd w=4u l={ce1_rl} b=0
+xc1p ce1p_top vss cap_cmim w={ce1_w} l={ce1_w}
+xr1n v1n ce1n_top vss rppd w=4u l={ce1_rl} b=0
+xc1n ce1n_top vss cap_cmim w={ce1_w} l={ce1_w}
+xr2p v2p ce2p_top vss rppd w=4u l={ce2_rl} b=0
+xc2p ce2p_top vss cap_cmim w={ce2_w} l={ce2_w}
+xr2n v2n ce2n_top vss rppd w=4u l={ce2_rl} b=0
+xc2n ce2n_top vss cap_cmim w={ce2_w} l={ce2_w}
 
 * common-mode loops
 xcmv1 v1p v1n vcm cmcv1 bias vdd vss cmfb k={k_e1}

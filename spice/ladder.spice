@@ -14,13 +14,20 @@ xw3 outn outp nlp nln cmcl tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss 
 xr1 nln nlp n1p n1n cmc1 tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_r1}
 xr3 nlp nln outp outn cmc3 tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_r3}
 
-* integrating capacitors, per side to ground
-xc1p n1p vss cap_cmim w={c1_w} l={c1_w}
-xc1n n1n vss cap_cmim w={c1_w} l={c1_w}
-xclp nlp vss cap_cmim w={cl_w} l={cl_w}
-xcln nln vss cap_cmim w={cl_w} l={cl_w}
-xc3p outp vss cap_cmim w={c3_w} l={c3_w}
-xc3n outn vss cap_cmim w={c3_w} l={c3_w}
+* integrating capacitors, per side to ground, each behind a phase-lead rppd
+* whose zero sits on the cells' parasitic pole (R C = 1/wp, the same in both ranges)
+xr1p n1p c1p_top vss rppd w=4u l={c1_rl} b=0
+xc1p c1p_top vss cap_cmim w={c1_w} l={c1_w}
+xr1n n1n c1n_top vss rppd w=4u l={c1_rl} b=0
+xc1n c1n_top vss cap_cmim w={c1_w} l={c1_w}
+xrlp nlp clp_top vss rppd w=4u l={cl_rl} b=0
+xclp clp_top vss cap_cmim w={cl_w} l={cl_w}
+xrln nln cln_top vss rppd w=4u l={cl_rl} b=0
+xcln cln_top vss cap_cmim w={cl_w} l={cl_w}
+xr3p outp c3p_top vss rppd w=4u l={c3_rl} b=0
+xc3p c3p_top vss cap_cmim w={c3_w} l={c3_w}
+xr3n outn c3n_top vss rppd w=4u l={c3_rl} b=0
+xc3n c3n_top vss cap_cmim w={c3_w} l={c3_w}
 
 * notch capacitor across the inductor
 xc2p n1p outp cap_cmim w={c2_w} l={c2_w}

@@ -1,0 +1,100 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from dontdroop import design, fit, ideal
+
+
+@pytest.fixture(scope="module")
+def coefficients():
+    return fit.COEFFICIENTS
+
+
+def in_band_error_db(values, cell, coefficients, range_bit):
+    fb = design.BAND_EDGE_HZ[range_bit]
+    freq = np.geomspace(fb / 20, fb, 40)
+    actual = design.channel_response(freq, values, cell, range_bit)
+    target = ideal.cascade(freq, fb, coefficients)
+    ratio = np.abs(actual / target)
+    return float(np.max(np.abs(20 * np.log10(ratio / ratio[0]))))
+
+
+def test_nominal_ideal_cells_give_the_ladder(coefficients):
+    cell = design.ideal_cell(200e-6)
+    values = design.nominal(cell, coefficients)
+    fb = design.BAND_EDGE_HZ[1]
+    freq = np.geomspace(fb / 20, fb, 30)
+    ladder = design.node_voltages(freq, values, cell, 1)["n3"]
+    error_db = 20 * np.log10(np.abs(ladder) / np.abs(ideal.ladder(freq, fb)))
+    assert np.max(np.abs(error_db)) < 0.1
+
+
+def test_solve_absorbs_a_known_parasitic_pole(coefficients):
+    # a 150 MHz pole in every cell and the 2 pF load move the nominal values by more than a dB
+    cell = replace(design.ideal_cell(200e-6), pole_hz={0: 150e6, 1: 150e6})
+    start = design.nominal(cell, coefficients)
+    solved = design.solve(cell, coefficients)
+    pole_free = design.solve(design.ideal_cell(200e-6), coefficients)
+    before = in_band_error_db(start, cell, coefficients, 1)
+    after = in_band_error_db(solved, cell, coefficients, 1)
+    assert before > 1.0
+    assert after < in_band_error_db(pole_free, design.ideal_cell(200e-6), coefficients, 1) + 0.15
+    assert design.flatness_residual_db(start, cell, coefficients, 1) > 0.6
+    for range_bit in (0, 1):
+        assert design.flatness_residual_db(solved, cell, coefficients, range_bit) < 0.35
+
+
+def test_solve_keeps_the_output_termination_and_dc_gain(coefficients):
+    cell = design.ideal_cell(200e-6)
+    solved = design.solve(cell, coefficients)
+    assert solved["k_et"] == pytest.approx(2.0)
+    dc = design.channel_response(np.array([1e3]), solved, cell, 1)
+    assert abs(dc[0]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_lead_resistor_puts_its_zero_on_the_pole(coefficients):
+    cell = replace(design.ideal_cell(200e-6), pole_hz={0: 400e6, 1: 400e6})
+    solved = design.solve(cell, coefficients)
+    for capacitor in ("c1_f", "ce2_f"):
+        zero_hz = 1 / (2 * math.pi * solved[design.LEAD[capacitor]] * solved[capacitor])
+        assert zero_hz == pytest.approx(400e6, rel=1e-6)
+
+
+def test_lead_length_includes_the_contacts():
+    length = design.lead_length_m(300.0)
+    body = 300.0 - 2 * design.RPPD_CONTACT / design.LEAD_WIDTH
+    assert length == pytest.approx(body * (design.LEAD_WIDTH + 6e-9) / design.RPPD_SHEET)
+    with pytest.raises(ValueError):
+        design.lead_length_m(5.0)
+
+
+def test_cap_side_from_area_and_perimeter():
+    side_um = 100.0
+    capacitance = design.CAP_AREA * side_um ** 2 + design.CAP_PERIMETER * 4 * side_um
+    assert design.cap_side_m(capacitance) == pytest.approx(side_um * 1e-6, rel=1e-9)
+    assert design.cap_side_m(2 * capacitance) == pytest.approx(math.sqrt(2) * side_um * 1e-6, rel=0.01)
+
+
+def test_read_cell(tmp_path):
+    path = tmp_path / "values.csv"
+    rows = {"g_us_range0": 98, "g_us_range1": 196, "pole_mhz_range0": 400, "pole_mhz_range1": 300,
+            "gout_us": 0.2, "cin_ff": 30, "cout_ff": 40}
+    path.write_text("figure,value\n" + "".join(f"transconductor.{name},{value}\n" for name, value in rows.items()))
+    cell = design.read_cell(path)
+    assert cell.g == {0: pytest.approx(98e-6), 1: pytest.approx(196e-6)}
+    assert cell.pole_hz[1] == pytest.approx(300e6)
+    assert cell.cin == pytest.approx(30e-15)
+
+
+def test_read_cell_refuses_missing_input(tmp_path):
+    with pytest.raises(ValueError):
+        design.read_cell(tmp_path / "absent.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("figure,value\ntransconductor.g_us_range0,98\n")
+    with pytest.raises(ValueError, match="missing"):
+        design.read_cell(path)
+    path.write_text("figure,value\ntransconductor.g_us_range0,lots\n")
+    with pytest.raises(ValueError):
+        design.read_cell(path)
