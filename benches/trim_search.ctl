@@ -13,6 +13,11 @@ set trim_fb = "$&trim_fb"
 set trim_target = "$&trim_target"
 
 while $trim_searching = 1
+  * an operating point that fails leaves no gain, so stop rather than loop
+  if $trim_step > 6
+    echo "error: trim search found no gain after $trim_step steps"
+    quit 1
+  end
   if $trim_step = 0
     set trim_code = $trim_low
   else

@@ -1,0 +1,19 @@
+PYTHON ?= .venv/bin/python
+CONFIG = signoff/dontdroop.toml
+
+.PHONY: test job design cell signoff
+
+test:
+	$(PYTHON) -m pytest -q
+
+job:
+	signoff sim $(CONFIG) job --corner tt
+
+cell:
+	signoff sim $(CONFIG) transconductor --corner tt
+
+design: cell
+	$(PYTHON) -m dontdroop.design --cell build/signoff/dontdroop.sim.transconductor/spec/values.csv --output spice/design.param
+
+signoff:
+	signoff run $(CONFIG)
