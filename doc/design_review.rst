@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification alone, by working concrete cases through it. Each finding below was fixed in the plan. The last column names the test or run that covers it, and says so where that test or run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At 1 Vpp out each ladder node swings 0.5 V peak differential, so each side must deliver G x 0.25 V. The first budget gave less, the cells clipped (THD near -20 dB), and sizing them for -40 dB cost 21 to 25 mW.
+     - serious
+     - Each cell is budgeted from its peak signal current after trim, with pair and folded-branch margins of 1.4 and 1.1, moderate inversion and gm Rs/2 of 2 to 3.
+     - transconductor bench (HD3 against supply current, margins), then the thd, power and noise rows
+   * - R2
+     - Trimming on the gain at fb against fb/10 has no zero, because fb sits in the ladder's last ripple trough, so the search picked a code 2 to 5% fast and the stopband fell below 30 dB.
+     - serious
+     - Trim on the gain at 1.5 fb against fb/10, nearest the ideal cascade (-7.53 dB), by bisection.
+     - tests/test_trim.py on the ideal cascade at 0.95, 1.00 and 1.05; trim_code and stopband_db from the response bench
+   * - R3
+     - A servo that trims a reference while the degeneration stays fixed moves gm Rs/2 with the passive corner, so HD3 reached -29 dB at the fast corner and the tail current left the headroom at the slow corner.
+     - serious
+     - The trim code switches the core resistor and every degeneration together, so gm Rs/2 is fixed.
+     - transconductor bench prints gm Rs/2 and tail current at codes 0, 7 and 15; thd at every corner
+   * - R4
+     - The ladder's inductor node swings 1.96 times the output at fb and overloads the cells that read it.
+     - serious
+     - The inductor node is scaled to half swing (capacitor doubled, both readers at 2G).
+     - job bench prints the peak of every internal node; design.py prints the node peaks against the output
+   * - R5
+     - The 2 pF and 50 kohm per side load on a summing output terminated by G puts a pole near 1.3 fb, and the load conductance differs between ranges.
+     - serious
+     - The summing output is terminated by 2G and the design solve absorbs the load pole and conductance in both ranges.
+     - tests/test_design.py with a known cell pole and the full load; response bench in both ranges
+   * - R6
+     - The trim span was too narrow for the fast corner at 27 C and the slow corner at 85 C.
+     - minor
+     - Linear steps of 3.3% of nominal, code 7 nominal, span 0.77 to 1.26.
+     - response bench trim_code at every corner (not yet run beyond tt)
+   * - R7
+     - With the pole Q bounded at 1.0 the fit fell 0.06 dB short of the boost at fb.
+     - minor
+     - The fit meets 1/sinc exactly at fb with the pole Q bounded at 1.1.
+     - tests/test_fit.py (2.516 dB within 0.01 dB)
+   * - R8
+     - A 16-code scan in every run implied about 2,800 channel AC runs in CI.
+     - minor
+     - Bisection trim (six AC runs), time budgets for OP plus AC, the THD transient and CI.
+     - timings in doc/timing.rst (not yet recorded)
+   * - R9
+     - Start-up was held only in one range and the range change had no bench.
+     - minor
+     - The start-up row runs at both fs_mhz, and a range-change bench shows the 20 us settling.
+     - startup bench; the range-change bench is listed in signoff/pending
+   * - R10
+     - One phase-margin figure cannot hold six loops.
+     - note
+     - The stability bench prints phase_margin_deg once per loop (each judged) and a named figure per loop.
+     - stability bench
+   * - R11
+     - An unconstrained minimax fit converges to a pole Q near 8 with a 23 dB peak at 2.4 fb.
+     - serious
+     - The pole Q is bounded and the fit is global with a fixed seed.
+     - tests/test_fit.py (gain above 2.5 fb below 3 dB)
+   * - C1
+     - A constant-gm core's current falls by 0.59 to 0.71 from 85 C to -20 C at fixed G, so margins set at the fast corner (85 C) leave the cells clipping below 1 Vpp at fast process and -20 C.
+     - serious
+     - The pair and folded-branch margins are set at fast process and -20 C, and G is chosen again so that power and noise still close.
+     - transconductor bench at fast and -20 C; the THD row at that crossing is listed in signoff/pending
+   * - C2
+     - A 10 us supply ramp injects about 0.3 uA per pF into the bias lines, which can start a core whose start-up branch is weak or miswired, so the start-up row cannot tell such a core from a good one.
+     - serious
+     - The start-up bench also releases the core from a forced zero-current state at full static supply with no kick, and prints the settled core current against its expected value.
+     - startup bench (case b and core_ratio); a row of its own is listed in signoff/pending
