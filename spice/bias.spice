@@ -1,0 +1,79 @@
+.subckt bias trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vdd vss
+
+* core resistor: the degeneration network at twice its conductance (widths doubled), so
+* gm*Rs/2 of every cell holds over the trim range
+.param rdeg=12.4k rsheet=260
+.param wbf=4u lbf='rdeg/0.769/rsheet*(2u+6n)'
+.param wbb=1u
+.param lbb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)'
+.param lbb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)'
+.param lbb4='rdeg/(0.033*4)/2/rsheet*(0.5u+6n)'
+.param lbb8='rdeg/(0.033*8)/2/rsheet*(0.5u+6n)'
+
+* unit sink as in the transconductor: 15 uA, nmos 4u/2u over 10 kohm and an on switch
+.param lunit='10k/rsheet*(1u+6n)'
+
+* constant-gm core, 15 uA at code 7
+.param wcore=8u
+xn1 n1 n1 vss vss sg13_hv_nmos w={wcore} l=1u ng=2
+xn2 p1 n1 r1 vss sg13_hv_nmos w={4*wcore} l=1u ng=8
+xrf r1 vss vss rppd w={wbf} l={lbf} b=0
+xrb0a r1 m0a vss rppd w={wbb} l={lbb1} b=0
+xsb0 m0a trim0 m0b vss sg13_hv_nmos w=4u l=0.5u ng=1
+xrb0b m0b vss vss rppd w={wbb} l={lbb1} b=0
+xrb1a r1 m1a vss rppd w={wbb} l={lbb2} b=0
+xsb1 m1a trim1 m1b vss sg13_hv_nmos w=8u l=0.5u ng=1
+xrb1b m1b vss vss rppd w={wbb} l={lbb2} b=0
+xrb2a r1 m2a vss rppd w={wbb} l={lbb4} b=0
+xsb2 m2a trim2 m2b vss sg13_hv_nmos w=16u l=0.5u ng=2
+xrb2b m2b vss vss rppd w={wbb} l={lbb4} b=0
+xrb3a r1 m3a vss rppd w={wbb} l={lbb8} b=0
+xsb3 m3a trim3 m3b vss sg13_hv_nmos w=32u l=0.5u ng=4
+xrb3b m3b vss vss rppd w={wbb} l={lbb8} b=0
+xp1 p1 p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
+xp2 n1 p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
+
+* start-up: sx rises through the long pmos while n1 is low and pulls p1 down;
+* once the core runs xsn holds sx at vss and xst is off
+xsp sx vss vdd vdd sg13_hv_pmos w=0.5u l=40u
+xsn sx n1 vss vss sg13_hv_nmos w=2u l=1u
+xst p1 sx vss vss sg13_hv_nmos w=1u l=1u
+
+* tail line: unit sink with its cascode, diode-connected at the cascode drain
+xp3 tail p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
+xc3 tail ncas d3 vss sg13_hv_nmos w=4u l=1u
+xs3 d3 tail e3 vss sg13_hv_nmos w=4u l=2u
+xr3 e3 f3 vss rppd w=1u l={lunit} b=0
+xw3 f3 vdd vss vss sg13_hv_nmos w=4u l=0.5u
+
+* ncas: diode over a resistor
+xp4 ncas p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
+xn4 ncas ncas d4 vss sg13_hv_nmos w=2u l=1u
+xr4 d4 vss vss rppd w=1u l={25k/rsheet*(1u+6n)} b=0
+
+* pcas: pmos diode under a resistor, pulled by a unit sink
+xr5 vdd d5 vss rppd w=1u l={28k/rsheet*(1u+6n)} b=0
+xp5 pcas pcas d5 vdd sg13_hv_pmos w=2u l=1u
+xs5 pcas tail e5 vss sg13_hv_nmos w=4u l=2u
+xr5e e5 f5 vss rppd w=1u l={lunit} b=0
+xw5 f5 vdd vss vss sg13_hv_nmos w=4u l=0.5u
+
+* bias line: one unit sink as a diode in both ranges, since the cmfb replica has no range switch
+xp6 bias p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
+xs6 bias bias e6 vss sg13_hv_nmos w=4u l=2u
+xr6 e6 f6 vss rppd w=1u l={lunit} b=0
+xw6 f6 vdd vss vss sg13_hv_nmos w=4u l=0.5u
+
+* vcm: diode over a resistor, decoupled for the cmfb gates
+xp8 vcm p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
+xn8 vcm vcm d8 vss sg13_hv_nmos w=4u l=1u
+xr8 d8 vss vss rppd w=1u l={45k/rsheet*(1u+6n)} b=0
+xc8 vcm vss cap_cmim w=25u l=25u
+
+* estimated wire loads
+cwtail tail vss 20f
+cwncas ncas vss 20f
+cwpcas pcas vss 20f
+cwbias bias vss 20f
+cwvcm vcm vss 20f
+.ends bias
