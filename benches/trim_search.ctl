@@ -42,8 +42,9 @@ while $trim_searching = 1
   end
   if $trim_step = 1
     set trim_gain_high = $trim_gain
-    if $trim_gain_high < $trim_gain_low
-      echo "error: trim gain falls with the code ($trim_gain_low to $trim_gain_high dB)"
+    * equal gains mean the code does not reach the circuit
+    if $trim_gain_high <= $trim_gain_low
+      echo "error: trim gain does not rise with the code ($trim_gain_low to $trim_gain_high dB)"
       quit 1
     end
   end

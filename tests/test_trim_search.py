@@ -1,0 +1,87 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "trim_network.cir"
+BENCHES = ROOT / "benches"
+TARGET_DB = -20.2
+TIMEOUT_S = 120
+
+# natural scale and the code it should trim to; 0.70 and 1.40 lie beyond the ends
+CASES = [(0.70, 15), (0.82, 14), (0.95, 9), (1.00, 7), (1.05, 6), (1.25, 1), (1.40, 0)]
+
+
+def gain_db(scale, code):
+    """Gain of the deck's ladder at 1.5 fb relative to fb/10."""
+    natural = scale * (1 + 0.033 * (code - 7))
+    h = [1 / np.polyval([1, 5, 6, 1], 1j * ratio / natural) for ratio in (0.1, 1.5)]
+    return 20 * np.log10(abs(h[1]) / abs(h[0]))
+
+
+def nearest_code(scale):
+    return min(range(16), key=lambda code: abs(gain_db(scale, code) - TARGET_DB))
+
+
+def run_search(folder, scale, trim_power=1):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = DECK.read_text()
+    for name, value in (("scale", scale), ("trim_power", trim_power), ("trim_target_db", TARGET_DB)):
+        line = re.search(rf"^\.param {name}=\S+$", deck, re.M)
+        assert line, f"{DECK.name} sets no {name}"
+        deck = deck.replace(line.group(0), f".param {name}={value}")
+
+    # the deck includes benches/trim_search.ctl relative to its folder, as the benches do
+    (folder / "trim_network.cir").write_text(deck)
+    (folder / "benches").symlink_to(BENCHES)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        return subprocess.run(["ngspice", "-b", "trim_network.cir"], cwd=folder,
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice did not finish in {TIMEOUT_S} s")
+
+
+def field(pattern, text):
+    found = re.search(pattern, text, re.M)
+    assert found, f"no line matches {pattern!r} in:\n{text}"
+    return found.group(1)
+
+
+def test_cases_cover_the_range():
+    # ties at least 0.1 dB away, so the search must hit the nearest code exactly
+    for scale, code in CASES:
+        errors = sorted(abs(gain_db(scale, k) - TARGET_DB) for k in range(16))
+        assert nearest_code(scale) == code
+        assert errors[1] - errors[0] > 0.1
+    assert gain_db(0.70, 15) < TARGET_DB < gain_db(1.40, 0)
+
+
+@pytest.mark.parametrize("scale, code", CASES)
+def test_search_finds_nearest_code(tmp_path, scale, code):
+    result = run_search(tmp_path, scale)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # every ac run measured the right gain, at most six runs for 16 codes
+    steps = re.findall(r"^trim step \d+ code (\d+) gain (\S+) dB$", result.stdout, re.M)
+    print(f"scale {scale}: codes {[int(k) for k, _ in steps]}")
+    assert 2 <= len(steps) <= 6
+    assert len({k for k, _ in steps}) == len(steps)
+    for step_code, step_gain in steps:
+        assert float(step_gain) == pytest.approx(gain_db(scale, int(step_code)), abs=0.01)
+
+    chosen = int(field(r"^trim_code = (\d+)$", result.stdout))
+    assert chosen == code
+    assert float(field(r"^v\(level\) = (\S+)$", result.stdout)) == chosen
+
+
+@pytest.mark.parametrize("trim_power", [-1, 0])
+def test_search_stops_on_gain_not_rising(tmp_path, trim_power):
+    result = run_search(tmp_path, 1.00, trim_power)
+    assert result.returncode != 0
+    assert "error: trim gain does not rise with the code" in result.stdout
+    assert "trim_code =" not in result.stdout

@@ -8,3 +8,5 @@ The raw files here were made once by ngspice-45 from the two decks beside them, 
 | rc_multi_binary.raw (an AC and a transient plot) | `ngspice -b -r rc_multi_binary.raw rc_batch.cir` |
 
 Both RC sections have a corner of 1 MHz (1 kΩ, 159.155 pF). The negative side of rc.cir is driven with the opposite sign.
+
+trim_network.cir is a deck for tests/test_trim_search.py, which overrides its scale, trim_power and trim_target_db: three equal RC sections per side whose natural frequency is fb · scale · g(code)^trim_power, with benches/trim_search.ctl included in its .control block as the channel benches include it.
