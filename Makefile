@@ -13,7 +13,7 @@ cell:
 	signoff sim $(CONFIG) transconductor --corner tt
 
 design: cell
-	$(PYTHON) -m dontdroop.design --cell build/signoff/dontdroop.sim.transconductor/spec/values.csv --output spice/design.param
+	$(PYTHON) -m dontdroop.design --cell build/signoff/dontdroop.sim.transconductor/spec/transconductor/tt/run.log --output spice/design.param
 
 signoff:
 	signoff run $(CONFIG)

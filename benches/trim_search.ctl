@@ -31,9 +31,16 @@ while $trim_searching = 1
   alterparam code = $trim_code
   reset
   * three points put the middle one exactly at 1.5 fb
+  * a failed operating point leaves no output vector and the old gain in place, so the gain
+  * is set to a sentinel first and checked after the run
+  let trim_gain = 1e9
   ac lin 3 $trim_f1 $trim_f3
   let trim_out = v(outp) - v(outn)
   let trim_gain = vdb(trim_out)[1] - vdb(trim_out)[0]
+  if trim_gain > 1e8
+    echo "error: trim search ac run failed at code $trim_code"
+    quit 1
+  end
   set trim_gain = "$&trim_gain"
   echo "trim step $trim_step code $trim_code gain $trim_gain dB"
 

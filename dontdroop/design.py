@@ -46,8 +46,18 @@ CELLS = (
     ("k_e5", "n3", "v2", +1),
     ("k_e3", "v2", "out", +1),
     ("k_ef", "n3", "out", +1),
+    ("k_el", "n3", "out", +1),
     ("k_et", "out", "out", -1),
 )
+
+# cells whose range pin is tied low, so their G does not double with the range
+FIXED_RANGE = ("k_el",)
+
+# the highest node against the output that the swing scaling aims at, DC to fb in both ranges
+SWING_TARGET = 0.95
+
+# range-1 G of one unit of k in the channel
+G_TARGET = 160e-6
 
 # capacitors: name, node, other node (None for ground)
 CAPACITORS = (
@@ -72,50 +82,68 @@ FREE = ("c1_f", "cl_f", "c3_f", "c2_f", "ce1_f", "ce2_f", "k_e2", "k_e5")
 
 @dataclass(frozen=True)
 class Cell:
-    """Transconductor at k = 1: G and parasitic pole per range, output conductance, capacitances."""
+    """Transconductor at k = 1, each figure per range: G, parasitic pole, output conductance,
+    input and output capacitance."""
 
     g: dict
     pole_hz: dict
-    gout: float
-    cin: float
-    cout: float
+    gout: dict
+    cin: dict
+    cout: dict
 
     def transconductance(self, freq, range_bit):
         return self.g[range_bit] / (1 + 1j * freq / self.pole_hz[range_bit])
 
 
 def ideal_cell(g_range1=200e-6):
+    zero = {0: 0.0, 1: 0.0}
     return Cell(g={0: g_range1 / 2, 1: g_range1}, pole_hz={0: math.inf, 1: math.inf},
-                gout=0.0, cin=0.0, cout=0.0)
+                gout=dict(zero), cin=dict(zero), cout=dict(zero))
+
+
+CELL_FIGURES = ("g_us", "pole_mhz", "gout_us", "cin_ff", "cout_ff")
+CELL_UNITS = {"g_us": 1e-6, "pole_mhz": 1e6, "gout_us": 1e-6, "cin_ff": 1e-15, "cout_ff": 1e-15}
 
 
 def read_cell(path):
-    """Cell figures from the transconductor bench's values.csv (name and value columns)."""
+    """Cell figures from the log of the transconductor bench, lines of the form 'name = value'."""
     figures = {}
     try:
-        with open(path, newline="") as stream:
-            for row in csv.DictReader(stream):
-                name = row.get("figure") or row.get("name")
-                value = row.get("value")
-                if name is None or value is None:
-                    raise ValueError(f"{path}: no figure/value columns")
-                figures[name.split(".")[-1]] = float(value)
+        with open(path) as stream:
+            lines = stream.read().splitlines()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    needed = ("g_us_range0", "g_us_range1", "pole_mhz_range0", "pole_mhz_range1",
-              "gout_us", "cin_ff", "cout_ff")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
-    return Cell(g={0: figures["g_us_range0"] * 1e-6, 1: figures["g_us_range1"] * 1e-6},
-                pole_hz={0: figures["pole_mhz_range0"] * 1e6, 1: figures["pole_mhz_range1"] * 1e6},
-                gout=figures["gout_us"] * 1e-6, cin=figures["cin_ff"] * 1e-15,
-                cout=figures["cout_ff"] * 1e-15)
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if not equals or not name.endswith(("_range0", "_range1")):
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: cannot read '{line}'") from None
+    fields = {}
+    for figure in CELL_FIGURES:
+        field = figure.rsplit("_", 1)[0]
+        fields[field if field != "pole" else "pole_hz"] = {}
+        for range_bit in (0, 1):
+            name = f"{figure}_range{range_bit}"
+            if name not in figures:
+                raise ValueError(f"{path}: missing {name}")
+            value = figures[name] * CELL_UNITS[figure]
+            if not math.isfinite(value) or (figure in ("g_us", "pole_mhz") and value <= 0):
+                raise ValueError(f"{path}: {name} = {figures[name]} is not a usable figure")
+            fields[field if field != "pole" else "pole_hz"][range_bit] = value
+    return Cell(**fields)
 
 
-def nominal(cell, coefficients):
-    """Ideal element values for the range-1 G, before parasitics are absorbed."""
-    g = cell.g[1]
+def nominal(cell, coefficients, scales=None, g_target=G_TARGET):
+    """Ideal element values for a range-1 G of g_target per unit, before parasitics are absorbed.
+
+    scales holds the swing of the ladder nodes and of v1 and v2 against their natural value;
+    a node is scaled by the capacitors on it and by the k of the cells that read it.
+    """
+    scales = {"ladder": 1.0, "v1": 1.0, "v2": 1.0, **(scales or {})}
+    g = g_target
     fb = BAND_EDGE_HZ[1]
     omega_c = 2 * math.pi * ideal.RIPPLE_EDGE_OVER_FB * fb
     values = {"k_in": 2.0, "k_t1": 1.0, "k_r1": 2.0, "k_w1": 1.0, "k_w3": 1.0, "k_r3": 2.0, "k_t3": 1.0}
@@ -126,20 +154,39 @@ def nominal(cell, coefficients):
 
     # equaliser: g1 g4 / (C1 C2) = w0^2, b = g2 g3 / (C2 gT), a = g3 g5 / (C2 gF)
     omega_0 = 2 * math.pi * coefficients.f0_over_fb * fb
-    values.update(k_ef=2.0, k_et=2.0, k_e1=0.35, k_e4=0.35, k_e3=1.3)
+    values.update(k_ef=2.0, k_et=2.0, k_el=0.0, k_e1=0.35, k_e4=0.35, k_e3=1.3)
     values["ce1_f"] = values["k_e1"] * g / omega_0
     values["ce2_f"] = values["k_e4"] * g / omega_0
     k_ratio = values["ce2_f"] * omega_0 / g
     values["k_e2"] = k_ratio * values["k_et"] / (coefficients.q_pole * values["k_e3"])
     values["k_e5"] = k_ratio * values["k_ef"] / (coefficients.q_zero * values["k_e3"])
+
+    # swing scaling
+    values["k_in"] *= scales["ladder"]
+    for name in ("k_e5", "k_ef"):
+        values[name] /= scales["ladder"]
+    values["k_e4"] /= scales["v1"]
+    values["ce1_f"] /= scales["v1"]
+    for name in ("k_e1", "k_e3", "ce2_f"):
+        values[name] /= scales["v2"]
+
+    # k in units of the measured cell
+    unit = g_target / cell.g[1]
+    for name, *_ in CELLS:
+        values[name] *= unit
     return values
+
+
+def _cell_range(name, range_bit):
+    return 0 if name in FIXED_RANGE else range_bit
 
 
 def node_voltages(freq, values, cell, range_bit):
     """Differential node voltages for a unit source behind 1 kohm per side."""
     index = {node: position for position, node in enumerate(NODES)}
     size = len(NODES)
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * np.pi * freq
     admittance = np.zeros((len(s), size, size), dtype=complex)
     excitation = np.zeros((len(s), size), dtype=complex)
 
@@ -149,12 +196,12 @@ def node_voltages(freq, values, cell, range_bit):
     add("in", "in", SOURCE_CONDUCTANCE)
     excitation[:, index["in"]] = SOURCE_CONDUCTANCE
 
-    gm = cell.transconductance(np.asarray(freq, dtype=float), range_bit)
     for name, source, destination, sign in CELLS:
         k = values[name]
-        add(destination, source, -sign * k * gm)
-        add(destination, destination, k * (cell.gout + s * cell.cout))
-        add(source, source, k * s * cell.cin)
+        r = _cell_range(name, range_bit)
+        add(destination, source, -sign * k * cell.transconductance(freq, r))
+        add(destination, destination, k * (cell.gout[r] + s * cell.cout[r]))
+        add(source, source, k * s * cell.cin[r])
 
     for name, node, other in CAPACITORS:
         branch = s * values[name] / (1 + s * values[name] * values.get(LEAD[name], 0.0))
@@ -194,16 +241,16 @@ def _residuals(values, cell, coefficients):
     return np.concatenate(residuals)
 
 
-def solve(cell, coefficients=None):
-    """Element values that make the network match the ideal cascade in both ranges."""
-    coefficients = coefficients or fit.COEFFICIENTS
-    start = nominal(cell, coefficients)
+def solve_scaled(cell, coefficients, scales):
+    """Element values that make the network match the ideal cascade in both ranges, at fixed swings."""
+    start = nominal(cell, coefficients, scales)
+    ladder_scale = scales.get("ladder", 1.0)
 
     # parasitic capacitance on each node comes out of its capacitor
     parasitic = {node: WIRE_LOADS.get(node, 0.0) for node in NODES}
     for name, source, destination, _ in CELLS:
-        parasitic[destination] += start[name] * cell.cout
-        parasitic[source] += start[name] * cell.cin
+        parasitic[destination] += start[name] * cell.cout[1]
+        parasitic[source] += start[name] * cell.cin[1]
     for name, node, other in CAPACITORS:
         if other is None:
             start[name] = max(start[name] - parasitic[node], 0.05 * start[name])
@@ -214,15 +261,18 @@ def solve(cell, coefficients=None):
     # terminations take up the output conductance of the cells on their node
     on_node = {"n1": ("k_in", "k_t1", "k_r1"), "n3": ("k_r3", "k_t3")}
     for termination, node in (("k_t1", "n1"), ("k_t3", "n3")):
-        start[termination] -= sum(start[name] for name in on_node[node]) * cell.gout / cell.g[1]
+        start[termination] -= sum(start[name] for name in on_node[node]) * cell.gout[1] / cell.g[1]
 
-    # the feedforward follows the termination so the DC gain stays at one with the load
+    # the feedforward follows the termination and its cells' output conductance in both ranges,
+    # and the fixed slice, whose range pin is tied low, carries the load conductance
     def unpack(x):
         values = dict(start)
         values.update({name: value for name, value in zip(FREE, x * scale)})
         for capacitor, resistor in LEAD.items():
             values[resistor] = 0.0 if capacitor == "c2_f" else 1 / (2 * math.pi * lead_pole * values[capacitor])
-        values["k_ef"] = values["k_et"] + (LOAD_CONDUCTANCE + (values["k_e3"] + 2 * values["k_et"]) * cell.gout) / cell.g[1]
+        k_out = values["k_e3"] + 2 * values["k_et"]
+        values["k_ef"] = (values["k_et"] + k_out * cell.gout[1] / cell.g[1]) / ladder_scale
+        values["k_el"] = LOAD_CONDUCTANCE / cell.g[0] / ladder_scale
         return values
 
     # a light pull towards the nominal values keeps the solution unique
@@ -234,6 +284,26 @@ def solve(cell, coefficients=None):
     if not result.success:
         raise RuntimeError(f"design solve failed: {result.message}")
     return unpack(result.x)
+
+
+SWING_NODES = {"ladder": ("n1", "n3"), "v1": ("v1",), "v2": ("v2",)}
+
+
+def solve(cell, coefficients=None, iterations=6):
+    """Solve, then scale the ladder, v1 and v2 swings towards SWING_TARGET of the output and solve again."""
+    coefficients = coefficients or fit.COEFFICIENTS
+    scales = {name: 1.0 for name in SWING_NODES}
+    for _ in range(iterations):
+        values = solve_scaled(cell, coefficients, scales)
+        peaks = {node: max(node_peaks(values, cell, range_bit)[node] for range_bit in (0, 1))
+                 for node in NODES[1:]}
+        worst = {name: max(peaks[node] for node in nodes) for name, nodes in SWING_NODES.items()}
+        if all(abs(worst[name] / SWING_TARGET - 1) < 0.01 for name in SWING_NODES):
+            break
+        for name in SWING_NODES:
+            scales[name] *= SWING_TARGET / worst[name]
+    values["swing_scales"] = dict(scales)
+    return values
 
 
 def flatness_residual_db(values, cell, coefficients, range_bit):
@@ -271,9 +341,13 @@ def lead_length_m(resistance):
 def write_param(values, cell, coefficients, source, stream):
     print("* generated by dontdroop/design.py; do not edit by hand", file=stream)
     print(f"* cell figures from {source}", file=stream)
-    print(f"* G {cell.g[0] * 1e6:.1f} / {cell.g[1] * 1e6:.1f} uS, pole {cell.pole_hz[0] / 1e6:.0f} / "
-          f"{cell.pole_hz[1] / 1e6:.0f} MHz, gout {cell.gout * 1e6:.3f} uS, cin {cell.cin * 1e15:.1f} fF, "
-          f"cout {cell.cout * 1e15:.1f} fF", file=stream)
+    for range_bit in (0, 1):
+        print(f"* range {range_bit} cell at k = 1: G {cell.g[range_bit] * 1e6:.2f} uS, "
+              f"pole {cell.pole_hz[range_bit] / 1e6:.0f} MHz, gout {cell.gout[range_bit] * 1e6:.3f} uS, "
+              f"cin {cell.cin[range_bit] * 1e15:.1f} fF, cout {cell.cout[range_bit] * 1e15:.1f} fF", file=stream)
+    scales = values.get("swing_scales", {})
+    print(f"* one unit of k in the design: {G_TARGET * 1e6:.0f} uS at range 1; swing scales "
+          + ", ".join(f"{name} {scale:.3f}" for name, scale in scales.items()), file=stream)
     print(f"* equaliser fit f0 {coefficients.f0_over_fb:.4f} fb, Qp {coefficients.q_pole:.3f}, "
           f"Qz {coefficients.q_zero:.4f}, error {coefficients.error_db:.3f} dB", file=stream)
     for range_bit in (0, 1):
@@ -297,13 +371,14 @@ def write_param(values, cell, coefficients, source, stream):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--cell", help="values.csv of the transconductor bench")
+    source.add_argument("--cell", help="run.log of the transconductor bench")
     source.add_argument("--ideal-g-us", type=float, help="ideal cells of this range-1 G")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
     if arguments.cell:
-        cell, origin = read_cell(arguments.cell), "the transconductor bench at tt"
+        cell = read_cell(arguments.cell)
+        origin = "the transconductor bench, `signoff sim signoff/dontdroop.toml transconductor --corner tt` (schematic)"
     else:
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
     coefficients = fit.COEFFICIENTS

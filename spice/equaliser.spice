@@ -14,6 +14,10 @@ xe5 inp inn v2p v2n cmcv2 tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss t
 * summing output, terminated at 2G so the load pole sits near 2.5 fb
 xe3 v2p v2n outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_e3}
 xef inp inn outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_ef}
+
+* load slice: its range pin is tied low, so it carries the 50 kohm per side at the same G in
+* both ranges and the dc gain stays at one
+xel inp inn outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 vss vdd vss transconductor k={k_el}
 xet outn outp outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_et}
 
 * integrating capacitors, per side to ground, each behind a phase-lead rppd
@@ -30,7 +34,7 @@ xc2n ce2n_top vss cap_cmim w={ce2_w} l={ce2_w}
 * common-mode loops
 xcmv1 v1p v1n vcm cmcv1 bias vdd vss cmfb k={k_e1}
 xcmv2 v2p v2n vcm cmcv2 bias vdd vss cmfb k={k_e2+k_e4+k_e5}
-xcmo outp outn vcm cmco bias vdd vss cmfb k={k_e3+k_ef+k_et}
+xcmo outp outn vcm cmco bias vdd vss cmfb k={k_e3+k_ef+k_el+k_et}
 
 * estimated wire loads, about 100 um of metal 2 per node
 cw1p v1p vss 15f

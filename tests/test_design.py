@@ -46,12 +46,31 @@ def test_solve_absorbs_a_known_parasitic_pole(coefficients):
         assert design.flatness_residual_db(solved, cell, coefficients, range_bit) < 0.35
 
 
-def test_solve_keeps_the_output_termination_and_dc_gain(coefficients):
+def test_solve_keeps_the_output_termination_and_dc_gain_in_both_ranges(coefficients):
     cell = design.ideal_cell(200e-6)
     solved = design.solve(cell, coefficients)
-    assert solved["k_et"] == pytest.approx(2.0)
-    dc = design.channel_response(np.array([1e3]), solved, cell, 1)
-    assert abs(dc[0]) == pytest.approx(1.0, abs=0.01)
+    unit = design.G_TARGET / 200e-6
+    assert solved["k_et"] == pytest.approx(2.0 * unit)
+    for range_bit in (0, 1):
+        dc = design.channel_response(np.array([1e3]), solved, cell, range_bit)
+        assert abs(dc[0]) == pytest.approx(1.0, abs=0.003)
+
+
+def test_the_load_slice_does_not_double_with_the_range(coefficients):
+    # with the whole load on range-scaled cells the 13.5 MS/s gain would be about 0.95
+    cell = design.ideal_cell(200e-6)
+    solved = design.solve(cell, coefficients)
+    assert solved["k_el"] * cell.g[0] == pytest.approx(design.LOAD_CONDUCTANCE, rel=0.1)
+
+
+def test_solve_keeps_every_node_within_the_output_swing(coefficients):
+    cell = replace(design.ideal_cell(200e-6), pole_hz={0: 450e6, 1: 450e6})
+    solved = design.solve(cell, coefficients)
+    for range_bit in (0, 1):
+        peaks = design.node_peaks(solved, cell, range_bit)
+        assert max(peaks.values()) <= 1.0
+        assert max(peaks["n1"], peaks["n3"]) > 0.9
+        assert peaks["v1"] > 0.9 or peaks["v2"] > 0.9
 
 
 def test_lead_resistor_puts_its_zero_on_the_pole(coefficients):
@@ -77,24 +96,37 @@ def test_cap_side_from_area_and_perimeter():
     assert design.cap_side_m(2 * capacitance) == pytest.approx(math.sqrt(2) * side_um * 1e-6, rel=0.01)
 
 
+CELL_LOG = {"g_us_range0": 98, "g_us_range1": 196, "pole_mhz_range0": 400, "pole_mhz_range1": 300,
+            "gout_us_range0": 0.1, "gout_us_range1": 0.2, "cin_ff_range0": 30, "cin_ff_range1": 35,
+            "cout_ff_range0": 40, "cout_ff_range1": 45}
+
+
+def write_log(path, figures):
+    lines = ["trim step 0 code 0 gain -9.1 dB"] + [f"{name} = {value}" for name, value in figures.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_read_cell(tmp_path):
-    path = tmp_path / "values.csv"
-    rows = {"g_us_range0": 98, "g_us_range1": 196, "pole_mhz_range0": 400, "pole_mhz_range1": 300,
-            "gout_us": 0.2, "cin_ff": 30, "cout_ff": 40}
-    path.write_text("figure,value\n" + "".join(f"transconductor.{name},{value}\n" for name, value in rows.items()))
+    path = tmp_path / "run.log"
+    write_log(path, CELL_LOG)
     cell = design.read_cell(path)
     assert cell.g == {0: pytest.approx(98e-6), 1: pytest.approx(196e-6)}
-    assert cell.pole_hz[1] == pytest.approx(300e6)
-    assert cell.cin == pytest.approx(30e-15)
+    assert cell.pole_hz == {0: pytest.approx(400e6), 1: pytest.approx(300e6)}
+    assert cell.gout[1] == pytest.approx(0.2e-6)
+    assert cell.cin == {0: pytest.approx(30e-15), 1: pytest.approx(35e-15)}
+    assert cell.cout[0] == pytest.approx(40e-15)
 
 
 def test_read_cell_refuses_missing_input(tmp_path):
     with pytest.raises(ValueError):
-        design.read_cell(tmp_path / "absent.csv")
-    path = tmp_path / "values.csv"
-    path.write_text("figure,value\ntransconductor.g_us_range0,98\n")
-    with pytest.raises(ValueError, match="missing"):
+        design.read_cell(tmp_path / "absent.log")
+    path = tmp_path / "run.log"
+    write_log(path, {name: value for name, value in CELL_LOG.items() if name != "cout_ff_range1"})
+    with pytest.raises(ValueError, match="missing cout_ff_range1"):
         design.read_cell(path)
-    path.write_text("figure,value\ntransconductor.g_us_range0,lots\n")
-    with pytest.raises(ValueError):
+    write_log(path, {**CELL_LOG, "g_us_range0": "lots"})
+    with pytest.raises(ValueError, match="cannot read"):
+        design.read_cell(path)
+    write_log(path, {**CELL_LOG, "pole_mhz_range1": -3})
+    with pytest.raises(ValueError, match="not a usable"):
         design.read_cell(path)

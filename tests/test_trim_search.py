@@ -27,13 +27,15 @@ def nearest_code(scale):
     return min(range(16), key=lambda code: abs(gain_db(scale, code) - TARGET_DB))
 
 
-def run_search(folder, scale, trim_power=1):
+def run_search(folder, scale, trim_power=1, extra=""):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = DECK.read_text()
     for name, value in (("scale", scale), ("trim_power", trim_power), ("trim_target_db", TARGET_DB)):
         line = re.search(rf"^\.param {name}=\S+$", deck, re.M)
         assert line, f"{DECK.name} sets no {name}"
         deck = deck.replace(line.group(0), f".param {name}={value}")
+
+    deck = deck.replace("\n.control\n", f"\n{extra}\n.control\n")
 
     # the deck includes benches/trim_search.ctl relative to its folder, as the benches do
     (folder / "trim_network.cir").write_text(deck)
@@ -84,4 +86,13 @@ def test_search_stops_on_gain_not_rising(tmp_path, trim_power):
     result = run_search(tmp_path, 1.00, trim_power)
     assert result.returncode != 0
     assert "error: trim gain does not rise with the code" in result.stdout
+    assert "trim_code =" not in result.stdout
+
+
+def test_a_failed_operating_point_stops_the_search(tmp_path):
+    # two sources in parallel leave no operating point at any code
+    clash = "vclash clash 0 1\nvclash2 clash 0 2"
+    result = run_search(tmp_path, 1.0, extra=clash)
+    assert result.returncode != 0
+    assert "error: trim search ac run failed at code 0" in result.stdout
     assert "trim_code =" not in result.stdout

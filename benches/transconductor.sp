@@ -1,0 +1,158 @@
+* transconductor block bench: short-circuit output current at 1.75 V
+.param code=7 rng=0 vofs=0
+
+vddc vddc 0 {vdd}
+vddb vddb 0 {vdd}
+vt0 trim0 0 {vdd*(code%2)}
+vt1 trim1 0 {vdd*(floor(code/2)%2)}
+vt2 trim2 0 {vdd*(floor(code/4)%2)}
+vt3 trim3 0 {vdd*(floor(code/8)%2)}
+vr range 0 {vdd*rng}
+
+xbias trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vddb 0 bias
+
+* start the self-biased loop near its operating point to keep each op short
+.nodeset v(xbias.n1)=0.81 v(xbias.p1)=1.86 v(tail)=1.26 v(ncas)=1.53 v(pcas)=1.2 v(xbias.sx)=0
+
+* bench servo: cmc moves until the common-mode output current is zero, as a settled cmfb would
+bcm cmc 0 v={vdd-1.6+2e5*(i(vop)+i(von))}
+
+vop outp 0 1.75
+von outn 0 1.75
+vinp inp 0 dc {1.75+vofs/2} ac 0.5 sin(1.75 0.25 1meg)
+vinn inn 0 dc {1.75-vofs/2} ac -0.5 sin(1.75 -0.25 1meg)
+
+xdut inp inn outp outn cmc tail pcas ncas trim0 trim1 trim2 trim3 range vddc 0 transconductor k=1
+
+.options method=gear reltol=1e-4
+
+.control
+set pi = 3.14159265358979
+
+* gm*rs/2 from the pair gm at balance and rs from a 50 mV offset
+foreach c 0 7 15
+  alterparam code = $c
+  alterparam rng = 0
+  alterparam vofs = 0
+  reset
+  op
+  let x = @n.xdut.xma1.nsg13_hv_nmos[gm]
+  set gm0 = $&x
+  let x = @n.xdut.xma1.nsg13_hv_nmos[ids]*1e6
+  set id0 = $&x
+  alterparam vofs = 0.05
+  reset
+  op
+  let ir1 = @n.xdut.xma1.nsg13_hv_nmos[ids] - @n.xdut.xta1.nsg13_hv_nmos[ids]
+  let ir2 = @n.xdut.xta2.nsg13_hv_nmos[ids] - @n.xdut.xma2.nsg13_hv_nmos[ids]
+  let rs = (v(xdut.sa1) - v(xdut.sa2))/((ir1 + ir2)/2)
+  let gmrs = $gm0*rs/2
+  echo "gmrs_code$c = $&gmrs"
+  echo "tail_ua_code$c = $id0"
+end
+alterparam vofs = 0
+
+foreach r 0 1
+  alterparam rng = $r
+  let x = 100e-6*(1 + $r)
+  set target = $&x
+
+  * bisection on the code for g nearest nominal
+  set lo = 0
+  set hi = 15
+  alterparam code = 0
+  reset
+  ac lin 1 100k 100k
+  let x = 2*real(i(vop))
+  set glo = $&x
+  alterparam code = 15
+  reset
+  ac lin 1 100k 100k
+  let x = 2*real(i(vop))
+  set ghi = $&x
+  repeat 4
+    let x = floor(($lo + $hi)/2)
+    set mid = $&x
+    if $hi - $lo > 1
+      alterparam code = $mid
+      reset
+      ac lin 1 100k 100k
+      let x = 2*real(i(vop))
+      if x < $target
+        set lo = $mid
+        set glo = $&x
+      else
+        set hi = $mid
+        set ghi = $&x
+      end
+    end
+  end
+  if abs($ghi - $target) < abs($glo - $target)
+    set code = $hi
+  else
+    set code = $lo
+  end
+  echo "trim_code_range$r = $code"
+
+  * operating point at that code
+  alterparam code = $code
+  reset
+  op
+  let x = -i(vddc)*1e6
+  set supply = $&x
+  let x = @n.xdut.xma1.nsg13_hv_nmos[ids]
+  set ipair = $&x
+  let x = @n.xdut.xba1.nsg13_hv_nmos[ids]
+  set ifold = $&x
+  let x = v(cmc)
+  set vcmc = $&x
+
+  * g, input capacitance and excess phase at 10 MHz
+  ac lin 3 100k 10meg
+  let g = 2*real(i(vop)[0])
+  let gus = g*1e6
+  let cin = -imag(i(vinp)[1])/(2*$pi*5.05e6*0.5)*1e15
+  let ph = -cph(i(vop)[2])
+  let fp = 10/tan(ph)
+  let perus = $supply/gus
+  let side = g*0.25/(1 + $r)
+  let mp = $ipair/side
+  let mf = $ifold/side
+  echo "g_us_range$r = $&gus"
+  echo "cin_ff_range$r = $&cin"
+  echo "pole_mhz_range$r = $&fp"
+  echo "supply_ua_range$r = $supply"
+  echo "supply_ua_per_us_range$r = $&perus"
+  echo "margin_pair_range$r = $&mp"
+  echo "margin_fold_range$r = $&mf"
+  echo "cmc_v_range$r = $vcmc"
+
+  * output conductance per side, outputs driven differentially
+  alter vinp ac = 0
+  alter vinn ac = 0
+  alter vop ac = 0.5
+  alter von ac = -0.5
+  ac lin 3 100k 10meg
+  let gout = -real(i(vop)[0])/0.5*1e6
+  let cout = -imag(i(vop)[2])/(2*$pi*10e6*0.5)*1e15
+  echo "gout_us_range$r = $&gout"
+  echo "cout_ff_range$r = $&cout"
+  alter vinp ac = 0.5
+  alter vinn ac = -0.5
+  alter vop ac = 0
+  alter von ac = 0
+
+  * hd3 of the differential output current over the last of two periods at 1 MHz
+  tran 2n 2u 1u
+  let idiff = i(vop) - i(von)
+  linearize idiff
+  let w = 2*$pi*1e6
+  let a1 = 2*mean(idiff*sin(w*time))
+  let b1 = 2*mean(idiff*cos(w*time))
+  let a3 = 2*mean(idiff*sin(3*w*time))
+  let b3 = 2*mean(idiff*cos(3*w*time))
+  let hd3 = 10*log10((a3^2 + b3^2)/(a1^2 + b1^2))
+  echo "hd3_db_range$r = $&hd3"
+end
+.endc
+.end

@@ -1,0 +1,159 @@
+.subckt transconductor inp inn outp outn cmc tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss k=1
+* k scales G and every current; k = 1 gives 100 uS per half
+
+* pair: moderate inversion, about 45 uA and 350 uS per device at k = 1
+.param wpair=32u lpair=1u
+
+* degeneration at code 7: 14.3 kohm between sources, gm*Rs/2 = 2.5
+* fixed part 0.769 of the code-7 conductance, branches 0.033 per step; each branch is
+* split around its switch, so the switch sits at the source common mode
+.param rdeg=12.4k rsheet=260
+.param sk='max(k,1)' lk='max(1/k,1)'
+.param wdf='2u*sk' ldf='rdeg/0.769/rsheet*(2u+6n)*lk'
+.param wdb='0.5u*sk'
+.param ldb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)*lk'
+.param ldb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)*lk'
+.param ldb4='rdeg/(0.033*4)/2/rsheet*(0.5u+6n)*lk'
+.param ldb8='rdeg/(0.033*8)/2/rsheet*(0.5u+6n)*lk'
+.param wsw=2u
+
+* unit sink: 15 uA, nmos 4u/2u over 10 kohm (0.15 V)
+.param wsink=4u lsink=2u runit=10k
+.param wrs3='1u*max(2.4*k,1)' lrs3='runit/rsheet*(1u+6n)*max(2.4*k,1)/(2.4*k)'
+.param wrs2='1u*max(1.9*k,1)' lrs2='runit/rsheet*(1u+6n)*max(1.9*k,1)/(1.9*k)'
+
+* unit top source: 15 uA, pmos 8u/2u under 13.3 kohm (0.2 V)
+.param wtop=8u ltop=2u rtop=13.3k
+.param wrp5='1u*max(4.3*k,1)' lrp5='rtop/rsheet*(1u+6n)*max(4.3*k,1)/(4.3*k)'
+
+* cascodes and range switches
+.param wncas=8u lncas=1u wpcas=16u lpcas=1u wen=4u wenp=4u
+
+* range inverter for half B
+xinvp rangeb range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xinvn rangeb range vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* half a
+xma1 fa1 inp sa1 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
+xma2 fa2 inn sa2 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
+
+* degeneration, fixed part and binary branches
+xraf sa1 sa2 vss rppd w={wdf} l={ldf} b=0
+xrab0a sa1 ma0a vss rppd w={wdb} l={ldb1} b=0
+xsab0 ma0a trim0 ma0b vss sg13_hv_nmos w={wsw*1*k} l=0.5u ng=1
+xrab0b ma0b sa2 vss rppd w={wdb} l={ldb1} b=0
+xrab1a sa1 ma1a vss rppd w={wdb} l={ldb2} b=0
+xsab1 ma1a trim1 ma1b vss sg13_hv_nmos w={wsw*2*k} l=0.5u ng=1
+xrab1b ma1b sa2 vss rppd w={wdb} l={ldb2} b=0
+xrab2a sa1 ma2a vss rppd w={wdb} l={ldb4} b=0
+xsab2 ma2a trim2 ma2b vss sg13_hv_nmos w={wsw*4*k} l=0.5u ng=2
+xrab2b ma2b sa2 vss rppd w={wdb} l={ldb4} b=0
+xrab3a sa1 ma3a vss rppd w={wdb} l={ldb8} b=0
+xsab3 ma3a trim3 ma3b vss sg13_hv_nmos w={wsw*8*k} l=0.5u ng=4
+xrab3b ma3b sa2 vss rppd w={wdb} l={ldb8} b=0
+
+* tail sinks, 2.4 units each
+xta1 sa1 tail ta1 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+xrta1 ta1 ea1 vss rppd w={wrs3} l={lrs3} b=0
+xea1 ea1 vdd vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
+xta2 sa2 tail ta2 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+xrta2 ta2 ea2 vss rppd w={wrs3} l={lrs3} b=0
+xea2 ea2 vdd vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
+
+* folded branch sinks, 1.9 units each
+xca1 outn ncas ca1 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
+xba1 ca1 tail ba1 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xrba1 ba1 ga1 vss rppd w={wrs2} l={lrs2} b=0
+xga1 ga1 vdd vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
+xca2 outp ncas ca2 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
+xba2 ca2 tail ba2 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xrba2 ba2 ga2 vss rppd w={wrs2} l={lrs2} b=0
+xga2 ga2 vdd vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
+
+* top sources, 4.3 units each, and folding cascodes
+xqa1 ua1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xrpa1 ua1 pa1 vss rppd w={wrp5} l={lrp5} b=0
+xpa1 fa1 cmc pa1 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xka1 outn pcas fa1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
+xqa2 ua2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xrpa2 ua2 pa2 vss rppd w={wrp5} l={lrp5} b=0
+xpa2 fa2 cmc pa2 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xka2 outp pcas fa2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
+
+* estimated wire loads
+cwsa1 sa1 vss 3f
+cwsa2 sa2 vss 3f
+cwfa1 fa1 vss 3f
+cwfa2 fa2 vss 3f
+
+* half b
+xmb1 fb1 inp sb1 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
+xmb2 fb2 inn sb2 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
+
+* degeneration, fixed part and binary branches
+xrbf sb1 sb2 vss rppd w={wdf} l={ldf} b=0
+xrbb0a sb1 mb0a vss rppd w={wdb} l={ldb1} b=0
+xsbb0 mb0a trim0 mb0b vss sg13_hv_nmos w={wsw*1*k} l=0.5u ng=1
+xrbb0b mb0b sb2 vss rppd w={wdb} l={ldb1} b=0
+xrbb1a sb1 mb1a vss rppd w={wdb} l={ldb2} b=0
+xsbb1 mb1a trim1 mb1b vss sg13_hv_nmos w={wsw*2*k} l=0.5u ng=1
+xrbb1b mb1b sb2 vss rppd w={wdb} l={ldb2} b=0
+xrbb2a sb1 mb2a vss rppd w={wdb} l={ldb4} b=0
+xsbb2 mb2a trim2 mb2b vss sg13_hv_nmos w={wsw*4*k} l=0.5u ng=2
+xrbb2b mb2b sb2 vss rppd w={wdb} l={ldb4} b=0
+xrbb3a sb1 mb3a vss rppd w={wdb} l={ldb8} b=0
+xsbb3 mb3a trim3 mb3b vss sg13_hv_nmos w={wsw*8*k} l=0.5u ng=4
+xrbb3b mb3b sb2 vss rppd w={wdb} l={ldb8} b=0
+
+* tail sinks, 2.4 units each
+xtb1 sb1 tail tb1 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+xrtb1 tb1 eb1 vss rppd w={wrs3} l={lrs3} b=0
+xeb1 eb1 range vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
+xtb2 sb2 tail tb2 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+xrtb2 tb2 eb2 vss rppd w={wrs3} l={lrs3} b=0
+xeb2 eb2 range vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
+
+* folded branch sinks, 1.9 units each
+xcb1 outn ncas cb1 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
+xbb1 cb1 tail bb1 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xrbb1 bb1 gb1 vss rppd w={wrs2} l={lrs2} b=0
+xgb1 gb1 range vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
+xcb2 outp ncas cb2 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
+xbb2 cb2 tail bb2 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xrbb2 bb2 gb2 vss rppd w={wrs2} l={lrs2} b=0
+xgb2 gb2 range vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
+
+* top sources, 4.3 units each, and folding cascodes
+xqb1 ub1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xrpb1 ub1 pb1 vss rppd w={wrp5} l={lrp5} b=0
+xpb1 fb1 cmc pb1 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xkb1 outn pcasb fb1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
+xqb2 ub2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xrpb2 ub2 pb2 vss rppd w={wrp5} l={lrp5} b=0
+xpb2 fb2 cmc pb2 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xkb2 outp pcasb fb2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
+
+* parking of half b at range 0: its cascode gates go to vdd and its sink chains are held at
+* vdd, so the idle half carries no current and no node floats, while its pair still follows
+* the inputs with its sources free, which keeps the input capacitance close to range 1
+* an nmos passes pcas, which falls to 0.9 V at code 15, where a pmos would leave pcasb floating
+xpcb1 pcas range pcasb vss sg13_hv_nmos w=2u l=0.5u
+xpcb2 pcasb range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xhb1 eb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xhb2 eb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xxb1 cb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xxb2 cb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xwb1 gb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xwb2 gb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+
+* estimated wire loads
+cwsb1 sb1 vss 3f
+cwsb2 sb2 vss 3f
+cwfb1 fb1 vss 3f
+cwfb2 fb2 vss 3f
+
+cwinp inp vss 5f
+cwinn inn vss 5f
+cwoutp outp vss 5f
+cwoutn outn vss 5f
+.ends transconductor
