@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/dontdroop.toml
 
-.PHONY: test job design cell signoff
+.PHONY: test job design cell sense signoff
 
 test:
 	$(PYTHON) -m pytest -q
@@ -12,8 +12,14 @@ job:
 cell:
 	signoff sim $(CONFIG) transconductor --corner tt
 
-design: cell
-	$(PYTHON) -m dontdroop.design --cell build/signoff/dontdroop.sim.transconductor/spec/transconductor/tt/run.log --output spice/design.param
+sense:
+	signoff sim $(CONFIG) cmfb --corner tt
+
+design: cell sense
+	$(PYTHON) -m dontdroop.design \
+		--cell build/signoff/dontdroop.sim.transconductor/spec/transconductor/tt/run.log \
+		--cmfb build/signoff/dontdroop.sim.cmfb/spec/cmfb/tt/run.log \
+		--output spice/design.param
 
 signoff:
 	signoff run $(CONFIG)

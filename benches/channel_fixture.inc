@@ -1,6 +1,10 @@
 * channel under test: trim code, range, supply and the line driver's input as load
 * the deck sets range_bit and fb_hz from fs_mhz and drives inp/inn through 1 kohm per side
 .include spice/design.param
+
+* 100 Gohm from every node to ground, far below any conductance of the channel, shortens the gmin
+* stepping of each operating point at the slow corner from about 110 s to 20 s
+.options rshunt=1e11
 .include spice/channel.spice
 .param code=7
 .param supply_ac=0

@@ -11,11 +11,20 @@ vr range 0 {vdd*rng}
 
 xbias trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vddb 0 bias
 
+* bias lines loaded as in the channel, by the gates of all its cells
+ctail tail 0 6.1p
+cpcas pcas 0 1.65p
+cncas ncas 0 0.75p
+
 * start the self-biased loop near its operating point to keep each op short
 .nodeset v(xbias.n1)=0.81 v(xbias.p1)=1.86 v(tail)=1.26 v(ncas)=1.53 v(pcas)=1.2 v(xbias.sx)=0
 
 * bench servo: cmc moves until the common-mode output current is zero, as a settled cmfb would
-bcm cmc 0 v={vdd-1.6+2e5*(i(vop)+i(von))}
+bcm cmcs 0 v={vdd-1.6+2e5*(i(vop)+i(von))}
+
+* a 10 ns lag keeps the servo loop from stalling the transient
+rcm cmcs cmc 10k
+ccm cmc 0 1p
 
 vop outp 0 1.75
 von outn 0 1.75
@@ -49,6 +58,23 @@ foreach c 0 7 15
   let gmrs = $gm0*rs/2
   echo "gmrs_code$c = $&gmrs"
   echo "tail_ua_code$c = $id0"
+
+  * hd3 at 0.5 V peak differential against the supply current that the code sets
+  alterparam vofs = 0
+  reset
+  op
+  let x = -i(vddc)*1e6
+  echo "supply_ua_code$c = $&x"
+  tran 2n 2u 1u
+  let idiff = i(vop) - i(von)
+  linearize idiff
+  let w = 2*$pi*1e6
+  let a1 = 2*mean(idiff*sin(w*time))
+  let b1 = 2*mean(idiff*cos(w*time))
+  let a3 = 2*mean(idiff*sin(3*w*time))
+  let b3 = 2*mean(idiff*cos(3*w*time))
+  let hd3 = 10*log10((a3^2 + b3^2)/(a1^2 + b1^2))
+  echo "hd3_db_code$c = $&hd3"
 end
 alterparam vofs = 0
 

@@ -21,7 +21,7 @@ The plan was reviewed before design work against the specification alone, by wor
      - Trimming on the gain at fb against fb/10 has no zero, because fb sits in the ladder's last ripple trough, so the search picked a code 2 to 5% fast and the stopband fell below 30 dB.
      - serious
      - Trim on the gain at 1.5 fb against fb/10, nearest the ideal cascade (-7.53 dB), by bisection.
-     - tests/test_trim.py on the ideal cascade at 0.95, 1.00 and 1.05; trim_code and stopband_db from the response bench
+     - tests/test_trim_search.py runs benches/trim_search.ctl in ngspice on a network whose frequency follows the code, at natural scales 0.70 to 1.40; trim_code and stopband_db from the response bench
    * - R3
      - A servo that trims a reference while the degeneration stays fixed moves gm Rs/2 with the passive corner, so HD3 reached -29 dB at the fast corner and the tail current left the headroom at the slow corner.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work against the specification alone, by wor
      - A 16-code scan in every run implied about 2,800 channel AC runs in CI.
      - minor
      - Bisection trim (six AC runs), time budgets for OP plus AC, the THD transient and CI.
-     - timings in doc/timing.rst (not yet recorded)
+     - timings in doc/timing.rst
    * - R9
      - Start-up was held only in one range and the range change had no bench.
      - minor
@@ -71,9 +71,9 @@ The plan was reviewed before design work against the specification alone, by wor
      - A constant-gm core's current falls by 0.59 to 0.71 from 85 C to -20 C at fixed G, so margins set at the fast corner (85 C) leave the cells clipping below 1 Vpp at fast process and -20 C.
      - serious
      - The pair and folded-branch margins are set at fast process and -20 C, and G is chosen again so that power and noise still close.
-     - transconductor bench at fast and -20 C; the THD row at that crossing is listed in signoff/pending
+     - the row thd_cold_fast of signoff/dontdroop.toml (thd at fast process and -20 C, both ranges); G is not chosen again yet, and the transconductor bench does not yet print its margins at that crossing
    * - C2
      - A 10 us supply ramp injects about 0.3 uA per pF into the bias lines, which can start a core whose start-up branch is weak or miswired, so the start-up row cannot tell such a core from a good one.
      - serious
      - The start-up bench also releases the core from a forced zero-current state at full static supply with no kick, and prints the settled core current against its expected value.
-     - startup bench (case b and core_ratio); a row of its own is listed in signoff/pending
+     - the rows startup_static and startup_static_current of signoff/dontdroop.toml, at every corner in both ranges

@@ -90,6 +90,8 @@ class Cell:
     gout: dict
     cin: dict
     cout: dict
+    sense_fixed: float = 0.0
+    sense_per_k: float = 0.0
 
     def transconductance(self, freq, range_bit):
         return self.g[range_bit] / (1 + 1j * freq / self.pole_hz[range_bit])
@@ -105,8 +107,8 @@ CELL_FIGURES = ("g_us", "pole_mhz", "gout_us", "cin_ff", "cout_ff")
 CELL_UNITS = {"g_us": 1e-6, "pole_mhz": 1e6, "gout_us": 1e-6, "cin_ff": 1e-15, "cout_ff": 1e-15}
 
 
-def read_cell(path):
-    """Cell figures from the log of the transconductor bench, lines of the form 'name = value'."""
+def read_figures(path, wanted):
+    """Figures named in wanted from a bench log, lines of the form 'name = value'."""
     figures = {}
     try:
         with open(path) as stream:
@@ -115,12 +117,20 @@ def read_cell(path):
         raise ValueError(f"cannot read {path}: {error}") from error
     for line in lines:
         name, equals, value = line.partition(" = ")
-        if not equals or not name.endswith(("_range0", "_range1")):
+        if not equals or name.strip() not in wanted:
             continue
         try:
             figures[name.strip()] = float(value)
         except ValueError:
             raise ValueError(f"{path}: cannot read '{line}'") from None
+    return figures
+
+
+def read_cell(path, cmfb_path=None):
+    """Cell figures from the log of the transconductor bench, and the cmfb's input loading from
+    the log of the cmfb bench."""
+    wanted = {f"{figure}_range{range_bit}" for figure in CELL_FIGURES for range_bit in (0, 1)}
+    figures = read_figures(path, wanted)
     fields = {}
     for figure in CELL_FIGURES:
         field = figure.rsplit("_", 1)[0]
@@ -133,7 +143,27 @@ def read_cell(path):
             if not math.isfinite(value) or (figure in ("g_us", "pole_mhz") and value <= 0):
                 raise ValueError(f"{path}: {name} = {figures[name]} is not a usable figure")
             fields[field if field != "pole" else "pole_hz"][range_bit] = value
+    if cmfb_path is not None:
+        sense = read_figures(cmfb_path, SENSE_FIGURES)
+        for name in SENSE_FIGURES:
+            if name not in sense:
+                raise ValueError(f"{cmfb_path}: missing {name}")
+            if not (math.isfinite(sense[name]) and sense[name] >= 0):
+                raise ValueError(f"{cmfb_path}: {name} = {sense[name]} is not a usable figure")
+        fields["sense_fixed"] = sense["cin_ff_fixed_range1"] * 1e-15
+        fields["sense_per_k"] = sense["cin_ff_per_k_range1"] * 1e-15
     return Cell(**fields)
+
+
+SENSE_FIGURES = ("cin_ff_fixed_range1", "cin_ff_per_k_range1")
+
+
+def sense_loads(values, cell):
+    """Capacitance per side that each node's cmfb puts on it, from the k of the cells it drives."""
+    driven = {node: 0.0 for node in NODES[1:]}
+    for name, _, destination, _ in CELLS:
+        driven[destination] += values[name]
+    return {node: cell.sense_fixed + cell.sense_per_k * k for node, k in driven.items()}
 
 
 def nominal(cell, coefficients, scales=None, g_target=G_TARGET):
@@ -213,6 +243,8 @@ def node_voltages(freq, values, cell, range_bit):
 
     for node, capacitance in WIRE_LOADS.items():
         add(node, node, s * capacitance)
+    for node, capacitance in sense_loads(values, cell).items():
+        add(node, node, s * capacitance)
     add("out", "out", LOAD_CONDUCTANCE + s * LOAD_CAPACITANCE)
 
     solution = np.linalg.solve(admittance, excitation[..., None])[..., 0]
@@ -248,6 +280,8 @@ def solve_scaled(cell, coefficients, scales):
 
     # parasitic capacitance on each node comes out of its capacitor
     parasitic = {node: WIRE_LOADS.get(node, 0.0) for node in NODES}
+    for node, capacitance in sense_loads(start, cell).items():
+        parasitic[node] += capacitance
     for name, source, destination, _ in CELLS:
         parasitic[destination] += start[name] * cell.cout[1]
         parasitic[source] += start[name] * cell.cin[1]
@@ -345,6 +379,8 @@ def write_param(values, cell, coefficients, source, stream):
         print(f"* range {range_bit} cell at k = 1: G {cell.g[range_bit] * 1e6:.2f} uS, "
               f"pole {cell.pole_hz[range_bit] / 1e6:.0f} MHz, gout {cell.gout[range_bit] * 1e6:.3f} uS, "
               f"cin {cell.cin[range_bit] * 1e15:.1f} fF, cout {cell.cout[range_bit] * 1e15:.1f} fF", file=stream)
+    print(f"* cmfb sense loading per side: {cell.sense_fixed * 1e15:.1f} fF and "
+          f"{cell.sense_per_k * 1e15:.1f} fF per unit of k on the node", file=stream)
     scales = values.get("swing_scales", {})
     print(f"* one unit of k in the design: {G_TARGET * 1e6:.0f} uS at range 1; swing scales "
           + ", ".join(f"{name} {scale:.3f}" for name, scale in scales.items()), file=stream)
@@ -372,13 +408,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--cell", help="run.log of the transconductor bench")
+    parser.add_argument("--cmfb", help="run.log of the cmfb bench, for the sense loading of each node")
     source.add_argument("--ideal-g-us", type=float, help="ideal cells of this range-1 G")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
     if arguments.cell:
-        cell = read_cell(arguments.cell)
-        origin = "the transconductor bench, `signoff sim signoff/dontdroop.toml transconductor --corner tt` (schematic)"
+        if not arguments.cmfb:
+            parser.error("--cell needs --cmfb")
+        cell = read_cell(arguments.cell, arguments.cmfb)
+        origin = ("the transconductor and cmfb benches, `signoff sim signoff/dontdroop.toml transconductor "
+                  "--corner tt` and the same for cmfb (schematic)")
     else:
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
     coefficients = fit.COEFFICIENTS

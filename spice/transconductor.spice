@@ -133,12 +133,14 @@ xrpb2 ub2 pb2 vss rppd w={wrp5} l={lrp5} b=0
 xpb2 fb2 cmc pb2 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
 xkb2 outp pcasb fb2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
 
-* parking of half b at range 0: its cascode gates go to vdd and its sink chains are held at
-* vdd, so the idle half carries no current and no node floats, while its pair still follows
-* the inputs with its sources free, which keeps the input capacitance close to range 1
+* parking of half b at range 0: its cascode gates, pair sources and sink chains go to vdd, so
+* the idle half carries no current and no node is left to leakage; with its sources and drains
+* above the gates the idle pair is cut off, which keeps the input capacitance close to range 1
 * an nmos passes pcas, which falls to 0.9 V at code 15, where a pmos would leave pcasb floating
 xpcb1 pcas range pcasb vss sg13_hv_nmos w=2u l=0.5u
 xpcb2 pcasb range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsb1 sb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsb2 sb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
 xhb1 eb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u
 xhb2 eb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
 xxb1 cb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u

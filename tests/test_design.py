@@ -109,7 +109,11 @@ def write_log(path, figures):
 def test_read_cell(tmp_path):
     path = tmp_path / "run.log"
     write_log(path, CELL_LOG)
-    cell = design.read_cell(path)
+    sense = tmp_path / "cmfb.log"
+    write_log(sense, {"cin_ff_fixed_range1": 12, "cin_ff_per_k_range1": 95})
+    cell = design.read_cell(path, sense)
+    assert cell.sense_fixed == pytest.approx(12e-15)
+    assert cell.sense_per_k == pytest.approx(95e-15)
     assert cell.g == {0: pytest.approx(98e-6), 1: pytest.approx(196e-6)}
     assert cell.pole_hz == {0: pytest.approx(400e6), 1: pytest.approx(300e6)}
     assert cell.gout[1] == pytest.approx(0.2e-6)
@@ -130,3 +134,18 @@ def test_read_cell_refuses_missing_input(tmp_path):
     write_log(path, {**CELL_LOG, "pole_mhz_range1": -3})
     with pytest.raises(ValueError, match="not a usable"):
         design.read_cell(path)
+    write_log(path, CELL_LOG)
+    sense = tmp_path / "cmfb.log"
+    write_log(sense, {"cin_ff_fixed_range1": 12})
+    with pytest.raises(ValueError, match="missing cin_ff_per_k_range1"):
+        design.read_cell(path, sense)
+
+
+def test_solve_absorbs_the_cmfb_sense_loading(coefficients):
+    # 100 fF per unit of k adds about 15% to the ladder's node capacitors
+    cell = replace(design.ideal_cell(200e-6), sense_fixed=10e-15, sense_per_k=100e-15)
+    naive = design.solve(design.ideal_cell(200e-6), coefficients)
+    solved = design.solve(cell, coefficients)
+    assert in_band_error_db(naive, cell, coefficients, 1) > 0.3
+    assert in_band_error_db(solved, cell, coefficients, 1) < 0.1
+    assert solved["c1_f"] < naive["c1_f"] - 0.3e-12
