@@ -41,7 +41,7 @@ The plan was reviewed before design work against the specification alone, by wor
      - The trim span was too narrow for the fast corner at 27 C and the slow corner at 85 C.
      - minor
      - Linear steps of 3.3% of nominal, code 7 nominal, span 0.77 to 1.26.
-     - response bench trim_code at every corner (not yet run beyond tt)
+     - response bench trim_code at every corner: 2 to 15 in the last signoff run, so the slow corner at 27 MS/s reaches the end of the span and the row is not yet met (listed in signoff/pending as trim_span)
    * - R7
      - With the pole Q bounded at 1.0 the fit fell 0.06 dB short of the boost at fb.
      - minor

@@ -1,0 +1,30 @@
+Simulation time
+===============
+
+The plan budgets 3 s for one channel operating point and AC run, 3 min for the THD transient and 30 min for the whole CI run on 8 cores. The figures below were taken on the 8-core development machine with ngspice-45 on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time
+     - budget
+     - how it was taken
+   * - channel operating point and AC (61 points), slow corner, 27 MS/s, code 7
+     - 17.4 s
+     - 3 s
+     - ``/usr/bin/time ngspice -b`` on a deck of the committed channel with the slow corner's model cards (two operating points, one for ``op`` and one for ``ac``), machine otherwise idle
+   * - the same without ``.options rshunt=1e11``
+     - 112 s
+     - 
+     - same deck, before the option was added to benches/channel_fixture.inc
+   * - thd bench at tt, 27 MS/s, trim search included
+     - 2 min 40 s
+     - 3 min for the transient alone
+     - file times of the bench's run folder under ``signoff sim signoff/dontdroop.toml thd --corner tt``, with three other benches running
+   * - whole CI run
+     - see below
+     - 30 min
+     - ``time .ci/run`` on a clean clone
+
+The operating point is the cost: every point needs gmin stepping, and at the slow corner each one takes about 8 s even with the shunt option. One channel operating point and AC is over its budget by a factor of six, and the trim search's six AC runs repeat it in every bench.

@@ -12,13 +12,26 @@ Every transconductance is one degenerated cell (spice/transconductor.spice) scal
 
 ## Results
 
-The channel is a first cut. No row of the specification is met yet, and every open row stands in signoff/pending with its reason.
+Every figure below comes from one `signoff run signoff/dontdroop.toml` of the committed tree, on the schematic (the equaliser is not drawn yet, so no figure is extracted), with each bench finding its own trim code. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The run ends SIGNOFF OPEN: thd misses -40 dB at the slow corner in the 27 MS/s range, the model is not built, and both stand in signoff/pending with the other open parts.
 
-| figure | limit | value | run | source |
+| row | limit | tt 13.5 / 27 | slow 13.5 / 27 | fast 13.5 / 27 |
 |---|---|---|---|---|
-| flatness with the DAC sinc, 27 MS/s | ±0.6 dB | 3.60 dB | `signoff sim signoff/dontdroop.toml response --corner tt`, before the design solve from the measured cell | schematic |
-| stopband, 27 MS/s | 30 dB min | 20.2 dB | same run | schematic |
-| equaliser fit at fb | 2.516 dB | 2.516 dB, error 0.050 dB, Qp 1.10, Qz 0.668, f0 1.61 fb | `make test` | model |
+| trim code (response) | | 8 / 8 | 14 / 15 | 2 / 3 |
+| flatness with the DAC sinc | ±0.6 dB | 0.393 / 0.522 dB | 0.399 / 0.294 dB | 0.343 / 0.198 dB |
+| stopband, 2.5 fb to 100 MHz | 30 dB min | 31.7 / 31.8 dB | 32.8 / 33.5 dB | 33.9 / 31.0 dB |
+| job: band-edge tone against low tone | ±0.6 dB | -0.234 / -0.152 dB | -0.172 / 0.139 dB | -0.064 / 0.056 dB |
+| THD, 1 Vpp out, 1 MHz | -40 dB max | -48.8 / -53.5 dB | -40.7 / **-38.0 dB** | -50.9 / -56.2 dB |
+| PSRR, worst of 16 mismatch samples | 40 dB min | 54.0 / 51.1 dB | | |
+| noise, DC to fb, slow corner at 85 C | 250 µV max | | 134.1 / 132.1 µV (code 15) | |
+| power, 27 MS/s | 16 mW max | 15.26 mW | | |
+| CMFB phase margin, worst of six loops | 45 deg min | worst 54.5 deg, at fast, 27 MS/s | | |
+| bias start-up, ramp and static | 20 µs max | 0.17 µs worst | | |
+
+Rows of the project's own, in the same run: THD at fast process and -20 C is -45.1 / -50.1 dB (trim codes 1 and 2), and the bias core started from a forced zero-current state at static supply settles in 0.17 µs at worst, to 1.00 of its expected current at every corner.
+
+The design solve (`make design`, model) gives 0.29 and 0.34 dB of flatness for the solved network of measured cells in the two ranges, and the fit meets the 2.516 dB boost at fb within 0.01 dB with Qp 1.10, Qz 0.668 and f0 1.61 fb (`make test`). The cell measures 201 µS at k = 1 in the 27 MS/s range with a 480 MHz parasitic pole and 1.38 µA of supply per µS at tt (`make cell`, schematic); one unit of k in the channel is 160 µS.
+
+There is no logic in dontdroop: trim and range are static pins that drive thick-oxide switches directly.
 
 ## Use
 
@@ -26,7 +39,7 @@ The channel is a first cut. No row of the specification is met yet, and every op
 |---|---|
 | `make job` | the job bench (whole channel from a DAC staircase) at the typical corner |
 | `make test` | the pytest tests of the measurement, fit and design code |
-| `make design` | the transconductor bench at tt, then the design solve into spice/design.param |
+| `make design` | the transconductor and cmfb benches at tt, then the design solve into spice/design.param |
 | `.ci/run` | the Python environment, the tests and `signoff run` on every configuration |
 
 The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 PDK under PDK_ROOT. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
