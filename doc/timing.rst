@@ -23,8 +23,8 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
      - 3 min for the transient alone
      - file times of the bench's run folder under ``signoff sim signoff/dontdroop.toml thd --corner tt``, with three other benches running
    * - whole CI run
-     - see below
+     - 13 min 17 s (93 min of CPU)
      - 30 min
-     - ``time .ci/run`` on a clean clone
+     - ``time bash .ci/run`` on a clean clone of the tree that added this page's other figures, with HOME set to an empty folder and nothing else running; its signoff run ended SIGNOFF OPEN
 
 The operating point is the cost: every point needs gmin stepping, and at the slow corner each one takes about 8 s even with the shunt option. One channel operating point and AC is over its budget by a factor of six, and the trim search's six AC runs repeat it in every bench.
