@@ -65,15 +65,7 @@ foreach c 0 7 15
   op
   let x = -i(vddc)*1e6
   echo "supply_ua_code$c = $&x"
-  tran 2n 2u 1u
-  let idiff = i(vop) - i(von)
-  linearize idiff
-  let w = 2*$pi*1e6
-  let a1 = 2*mean(idiff*sin(w*time))
-  let b1 = 2*mean(idiff*cos(w*time))
-  let a3 = 2*mean(idiff*sin(3*w*time))
-  let b3 = 2*mean(idiff*cos(3*w*time))
-  let hd3 = 10*log10((a3^2 + b3^2)/(a1^2 + b1^2))
+  .include benches/hd3.ctl
   echo "hd3_db_code$c = $&hd3"
 end
 alterparam vofs = 0
@@ -168,16 +160,8 @@ foreach r 0 1
   alter vop ac = 0
   alter von ac = 0
 
-  * hd3 of the differential output current over the last of two periods at 1 MHz
-  tran 2n 2u 1u
-  let idiff = i(vop) - i(von)
-  linearize idiff
-  let w = 2*$pi*1e6
-  let a1 = 2*mean(idiff*sin(w*time))
-  let b1 = 2*mean(idiff*cos(w*time))
-  let a3 = 2*mean(idiff*sin(3*w*time))
-  let b3 = 2*mean(idiff*cos(3*w*time))
-  let hd3 = 10*log10((a3^2 + b3^2)/(a1^2 + b1^2))
+  * hd3 at 0.5 V peak differential
+  .include benches/hd3.ctl
   echo "hd3_db_range$r = $&hd3"
 end
 .endc

@@ -273,8 +273,9 @@ def _residuals(values, cell, coefficients):
     return np.concatenate(residuals)
 
 
-def solve_scaled(cell, coefficients, scales):
-    """Element values that make the network match the ideal cascade in both ranges, at fixed swings."""
+def solve_scaled(cell, coefficients, scales, guess=None):
+    """Element values that make the network match the ideal cascade in both ranges, at fixed swings,
+    and the free values relative to their start, which seed the next solve."""
     start = nominal(cell, coefficients, scales)
     ladder_scale = scales.get("ladder", 1.0)
 
@@ -313,11 +314,11 @@ def solve_scaled(cell, coefficients, scales):
     def residuals(x):
         return np.concatenate([_residuals(unpack(x), cell, coefficients), 0.02 * (x - 1)])
 
-    result = least_squares(residuals, np.ones(len(FREE)),
+    result = least_squares(residuals, np.ones(len(FREE)) if guess is None else guess,
                            bounds=(0.5, 1.5), x_scale=1.0, max_nfev=400)
     if not result.success:
         raise RuntimeError(f"design solve failed: {result.message}")
-    return unpack(result.x)
+    return unpack(result.x), result.x
 
 
 SWING_NODES = {"ladder": ("n1", "n3"), "v1": ("v1",), "v2": ("v2",)}
@@ -326,18 +327,21 @@ SWING_NODES = {"ladder": ("n1", "n3"), "v1": ("v1",), "v2": ("v2",)}
 def solve(cell, coefficients=None, iterations=6):
     """Solve, then scale the ladder, v1 and v2 swings towards SWING_TARGET of the output and solve again."""
     coefficients = coefficients or fit.COEFFICIENTS
+    # each solve starts from the last one, because c1 and c3 can trade places at almost the same
+    # response, and the swap moves the peak of node 1
     scales = {name: 1.0 for name in SWING_NODES}
+    guess = None
     for _ in range(iterations):
-        values = solve_scaled(cell, coefficients, scales)
+        values, guess = solve_scaled(cell, coefficients, scales, guess)
         peaks = {node: max(node_peaks(values, cell, range_bit)[node] for range_bit in (0, 1))
                  for node in NODES[1:]}
         worst = {name: max(peaks[node] for node in nodes) for name, nodes in SWING_NODES.items()}
         if all(abs(worst[name] / SWING_TARGET - 1) < 0.01 for name in SWING_NODES):
-            break
-        for name in SWING_NODES:
-            scales[name] *= SWING_TARGET / worst[name]
-    values["swing_scales"] = dict(scales)
-    return values
+            values["swing_scales"] = dict(scales)
+            return values
+        scales = {name: scales[name] * SWING_TARGET / worst[name] for name in SWING_NODES}
+    raise RuntimeError(f"node swings did not settle within 1% of {SWING_TARGET} in {iterations} solves: "
+                       + ", ".join(f"{name} {peak:.3f}" for name, peak in worst.items()))
 
 
 def flatness_residual_db(values, cell, coefficients, range_bit):
