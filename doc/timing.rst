@@ -23,7 +23,7 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
      - 3 min for the transient alone
      - file times of the bench's run folder under ``signoff sim signoff/dontdroop.toml thd --corner tt``, with three other benches running
    * - whole CI run
-     - 13 min 17 s (93 min of CPU)
+     - 13 min 17 s (93 min of CPU), and 14 min 5 s (99 min of CPU) for the tree after the design solve was seeded from its last pass
      - 30 min
      - ``time bash .ci/run`` on a clean clone of the tree that added this page's other figures, with HOME set to an empty folder and nothing else running; its signoff run ended SIGNOFF OPEN
 

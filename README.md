@@ -12,14 +12,14 @@ Every transconductance is one degenerated cell (spice/transconductor.spice) scal
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dontdroop.toml` of the committed tree, on the schematic (the equaliser is not drawn yet, so no figure is extracted), with each bench finding its own trim code. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The run ends SIGNOFF OPEN: thd misses -40 dB at the slow corner in the 27 MS/s range, the model is not built, and both stand in signoff/pending with the other open parts.
+Every figure below comes from one `signoff run signoff/dontdroop.toml` of the committed tree, run by `.ci/run` in a clean clone, on the schematic (the equaliser is not drawn yet, so no figure is extracted), with each bench finding its own trim code. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The run ends SIGNOFF OPEN: thd misses -40 dB at the slow corner in the 27 MS/s range, the model is not built, and both stand in signoff/pending with the other open parts.
 
 | row | limit | tt 13.5 / 27 | slow 13.5 / 27 | fast 13.5 / 27 |
 |---|---|---|---|---|
 | trim code (response) | | 8 / 8 | 14 / 15 | 2 / 3 |
-| flatness with the DAC sinc | ±0.6 dB | 0.393 / 0.522 dB | 0.399 / 0.294 dB | 0.343 / 0.198 dB |
+| flatness with the DAC sinc | ±0.6 dB | 0.392 / 0.522 dB | 0.398 / 0.294 dB | 0.343 / 0.198 dB |
 | stopband, 2.5 fb to 100 MHz | 30 dB min | 31.7 / 31.8 dB | 32.8 / 33.5 dB | 33.9 / 31.0 dB |
-| job: band-edge tone against low tone | ±0.6 dB | -0.234 / -0.152 dB | -0.172 / 0.139 dB | -0.064 / 0.056 dB |
+| job: band-edge tone against low tone | ±0.6 dB | -0.234 / -0.150 dB | -0.173 / 0.142 dB | -0.063 / 0.057 dB |
 | THD, 1 Vpp out, 1 MHz | -40 dB max | -48.8 / -53.5 dB | -40.7 / **-38.0 dB** | -50.9 / -56.2 dB |
 | PSRR, worst of 16 mismatch samples | 40 dB min | 54.0 / 51.1 dB | | |
 | noise, DC to fb, slow corner at 85 C | 250 µV max | | 134.1 / 132.1 µV (code 15) | |
