@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/dontdroop.toml
 
-.PHONY: test job design cell sense signoff
+.PHONY: test job design cell sense scaling signoff
 
 test:
 	$(PYTHON) -m pytest -q
@@ -15,10 +15,14 @@ cell:
 sense:
 	signoff sim $(CONFIG) cmfb --corner tt
 
-design: cell sense
+scaling:
+	signoff sim $(CONFIG) cell_scaling --corner tt
+
+design: cell sense scaling
 	$(PYTHON) -m dontdroop.design \
 		--cell build/signoff/dontdroop.sim.transconductor/spec/transconductor/tt/run.log \
 		--cmfb build/signoff/dontdroop.sim.cmfb/spec/cmfb/tt/run.log \
+		--scaling build/signoff/dontdroop.sim.cell_scaling/spec/cell_scaling/tt/run.log \
 		--output spice/design.param
 
 signoff:

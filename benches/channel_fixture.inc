@@ -10,7 +10,7 @@
 .param supply_ac=0
 .param supply_start=1
 .csparam trim_fb={fb_hz}
-.csparam trim_target={trim_target_db}
+.csparam trim_target={range_bit > 0.5 ? trim_target_db1 : trim_target_db0}
 .csparam supply_v={vdd}
 .csparam sample_s={1/(fs_mhz*1e6)}
 

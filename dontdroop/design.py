@@ -12,7 +12,7 @@ import argparse
 import csv
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -28,6 +28,7 @@ CAP_PERIMETER = 40e-18    # F per um
 RPPD_SHEET = 260.0        # ohm per square, typical
 RPPD_CONTACT = 35e-6      # ohm m at each end
 LEAD_WIDTH = 4e-6
+LEAD_SHORTEST = 1e-6      # m of rppd body, the shortest lead resistor drawn
 
 NODES = ("in", "n1", "nl", "n3", "v1", "v2", "out")
 
@@ -69,21 +70,51 @@ CAPACITORS = (
     ("ce2_f", "v2", None),
 )
 
-# estimated wire loads per side, as placed in ladder.spice and equaliser.spice
-WIRE_LOADS = {"n1": 25e-15, "nl": 20e-15, "n3": 25e-15, "v1": 15e-15, "v2": 20e-15, "out": 20e-15}
+# estimated wire loads per side, as placed in ladder.spice; the equaliser's nodes have none,
+# since its drawn layout's extraction carries them
+WIRE_LOADS = {"n1": 25e-15, "nl": 20e-15, "n3": 25e-15, "v1": 0.0, "v2": 0.0, "out": 0.0}
 
 # phase-lead resistors in series with the integrating capacitors: R C = 1/wp puts a zero on
 # the cells' parasitic pole, and because wp does not move with the range, one R serves both
 LEAD = {"c1_f": "c1_r", "cl_f": "cl_r", "c3_f": "c3_r", "ce1_f": "ce1_r", "ce2_f": "ce2_r", "c2_f": "c2_r"}
 
+# weight of the trim criterion's gain against the passband points
+TRIM_WEIGHT = 3.0
+
 # values the solver adjusts, the rest stay at their swing-scaled nominal
-FREE = ("c1_f", "cl_f", "c3_f", "c2_f", "ce1_f", "ce2_f", "k_e2", "k_e5")
+FREE = ("c1_f", "cl_f", "c3_f", "c2_f", "ceu_f", "k_e2", "k_e5")
+
+# the equaliser's capacitors are drawn as one common-centroid array of equal units, so they are
+# whole numbers of one unit (ceu_f), as many as equaliser.spice repeats, and the solve moves the unit
+EQUALISER_UNITS = {"ce1_f": 10, "ce2_f": 1}
+
+
+@dataclass(frozen=True)
+class Scaling:
+    """g(f)/g(0) of the cell at several k (ascending, k = 1 among them) and frequencies (0 first),
+    and g per unit k against its value at k = 1, each per range."""
+
+    k: np.ndarray
+    freq: np.ndarray
+    h: dict
+    g_ratio: dict
+
+    def at(self, k, freq, range_bit):
+        if not self.k[0] * 0.95 <= k <= self.k[-1] * 1.05:
+            raise ValueError(f"k = {k:.3f} is outside the measured {self.k[0]:g} to {self.k[-1]:g}")
+        position = np.interp(math.log(k), np.log(self.k), np.arange(len(self.k)))
+        low = min(int(position), len(self.k) - 2)
+        weight = position - low
+        row = (1 - weight) * self.h[range_bit][low] + weight * self.h[range_bit][low + 1]
+        ratio = (1 - weight) * self.g_ratio[range_bit][low] + weight * self.g_ratio[range_bit][low + 1]
+        freq = np.asarray(freq, dtype=float)
+        return ratio * (np.interp(freq, self.freq, row.real) + 1j * np.interp(freq, self.freq, row.imag))
 
 
 @dataclass(frozen=True)
 class Cell:
     """Transconductor at k = 1, each figure per range: G, parasitic pole, output conductance,
-    input and output capacitance."""
+    input and output capacitance; with a scaling table, G(f) of every other k comes from it."""
 
     g: dict
     pole_hz: dict
@@ -92,9 +123,52 @@ class Cell:
     cout: dict
     sense_fixed: float = 0.0
     sense_per_k: float = 0.0
+    scaling: Scaling = None
 
-    def transconductance(self, freq, range_bit):
-        return self.g[range_bit] / (1 + 1j * freq / self.pole_hz[range_bit])
+    def transconductance(self, freq, range_bit, k=1.0):
+        if self.scaling is None:
+            return self.g[range_bit] / (1 + 1j * freq / self.pole_hz[range_bit])
+        return self.g[range_bit] * self.scaling.at(k, freq, range_bit)
+
+    def delay_s(self, k, freq=10e6):
+        """Excess delay of one cell of this k at freq, negative where it leads."""
+        phase = -np.angle(self.transconductance(np.array([freq]), 1, k)[0])
+        return phase / (2 * math.pi * freq)
+
+
+def read_scaling(path):
+    """Scaling table from the log of the cell_scaling bench, lines of the form
+    'scaling range R k K mhz F g_per_k_us G h RE IM'."""
+    rows = {}
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        if not line.startswith("scaling "):
+            continue
+        words = line.split()
+        try:
+            if [words[i] for i in (1, 3, 5, 7, 9)] != ["range", "k", "mhz", "g_per_k_us", "h"] or len(words) != 12:
+                raise ValueError
+            range_bit, k, mhz, g, real, imag = int(words[2]), *(float(words[i]) for i in (4, 6, 8, 10, 11))
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}: cannot read '{line}'") from None
+        rows.setdefault(range_bit, {}).setdefault(k, {"g": g, "h": {}})["h"][mhz * 1e6] = complex(real, imag)
+    if sorted(rows) != [0, 1]:
+        raise ValueError(f"{path}: no scaling lines for both ranges")
+    ks = np.array(sorted(rows[1]))
+    freqs = sorted(next(iter(rows[1].values()))["h"])
+    h, g_ratio = {}, {}
+    for range_bit, table in rows.items():
+        if sorted(table) != list(ks) or 1.0 not in table:
+            raise ValueError(f"{path}: range {range_bit} does not hold the same k, with k = 1, as range 1")
+        if any(sorted(entry["h"]) != freqs for entry in table.values()):
+            raise ValueError(f"{path}: range {range_bit} does not hold the same frequencies at every k")
+        h[range_bit] = np.array([[1.0 + 0j] + [table[k]["h"][f] for f in freqs] for k in ks])
+        g_ratio[range_bit] = np.array([table[k]["g"] / table[1.0]["g"] for k in ks])
+    return Scaling(k=ks, freq=np.array([0.0] + freqs), h=h, g_ratio=g_ratio)
 
 
 def ideal_cell(g_range1=200e-6):
@@ -229,7 +303,7 @@ def node_voltages(freq, values, cell, range_bit):
     for name, source, destination, sign in CELLS:
         k = values[name]
         r = _cell_range(name, range_bit)
-        add(destination, source, -sign * k * cell.transconductance(freq, r))
+        add(destination, source, -sign * k * cell.transconductance(freq, r, k))
         add(destination, destination, k * (cell.gout[r] + s * cell.cout[r]))
         add(source, source, k * s * cell.cin[r])
 
@@ -270,7 +344,20 @@ def _residuals(values, cell, coefficients):
         weight = np.where(freq < 2 * fb, 1.0, 0.1)
         weight = np.where(freq <= fb, 1.0, weight * 0.3)
         residuals.append(weight * 20 * np.log10(np.abs(ratio)))
+
+        # the trim reads the gain at 1.5 fb against fb/10, so both ranges must hold it
+        trim = np.array([fb / 10, 1.5 * fb])
+        ratio = channel_response(trim, values, cell, range_bit) / ideal.cascade(trim, fb, coefficients)
+        residuals.append(np.array([TRIM_WEIGHT * 20 * np.log10(np.abs(ratio[1] / ratio[0]))]))
     return np.concatenate(residuals)
+
+
+def node_delay_s(values, cell, node):
+    """Mean excess delay of the cells that feed a node, weighted by their k; the lead resistor in
+    series with the node's capacitor cancels it, and a node whose cells lead gets the shortest."""
+    feeding = [(values[name], cell.delay_s(values[name])) for name, _, destination, _ in CELLS
+               if destination == node]
+    return sum(k * delay for k, delay in feeding) / sum(k for k, _ in feeding)
 
 
 def solve_scaled(cell, coefficients, scales, guess=None):
@@ -290,8 +377,8 @@ def solve_scaled(cell, coefficients, scales, guess=None):
         if other is None:
             start[name] = max(start[name] - parasitic[node], 0.05 * start[name])
 
+    start["ceu_f"] = sum(start[name] for name in EQUALISER_UNITS) / sum(EQUALISER_UNITS.values())
     scale = np.array([start[name] for name in FREE])
-    lead_pole = cell.pole_hz[1]
 
     # terminations take up the output conductance of the cells on their node
     on_node = {"n1": ("k_in", "k_t1", "k_r1"), "n3": ("k_r3", "k_t3")}
@@ -303,8 +390,15 @@ def solve_scaled(cell, coefficients, scales, guess=None):
     def unpack(x):
         values = dict(start)
         values.update({name: value for name, value in zip(FREE, x * scale)})
+        for name, count in EQUALISER_UNITS.items():
+            values[name] = count * values["ceu_f"]
+        nodes = {name: node for name, node, other in CAPACITORS if other is None}
         for capacitor, resistor in LEAD.items():
-            values[resistor] = 0.0 if capacitor == "c2_f" else 1 / (2 * math.pi * lead_pole * values[capacitor])
+            if capacitor in nodes:
+                tau = node_delay_s(values, cell, nodes[capacitor])
+                values[resistor] = max(tau / values[capacitor], LEAD_MINIMUM)
+            else:
+                values[resistor] = 0.0
         k_out = values["k_e3"] + 2 * values["k_et"]
         values["k_ef"] = (values["k_et"] + k_out * cell.gout[1] / cell.g[1]) / ladder_scale
         values["k_el"] = LOAD_CONDUCTANCE / cell.g[0] / ladder_scale
@@ -344,6 +438,14 @@ def solve(cell, coefficients=None, iterations=6):
                        + ", ".join(f"{name} {peak:.3f}" for name, peak in worst.items()))
 
 
+def trim_gain_db(values, cell, range_bit):
+    """Gain at 1.5 fb against fb/10 of the solved network, which the trim search aims at, since the
+    small cells' lead makes the two ranges differ from the ideal cascade by a few tenths of a dB."""
+    fb = BAND_EDGE_HZ[range_bit]
+    response = channel_response(np.array([fb / 10, 1.5 * fb]), values, cell, range_bit)
+    return float(20 * np.log10(abs(response[1]) / abs(response[0])))
+
+
 def flatness_residual_db(values, cell, coefficients, range_bit):
     """Flatness with the DAC sinc, DC to fb, of the solved network."""
     fb = BAND_EDGE_HZ[range_bit]
@@ -368,6 +470,9 @@ def cap_side_m(capacitance):
     return side_um * 1e-6
 
 
+LEAD_MINIMUM = 2 * RPPD_CONTACT / LEAD_WIDTH + RPPD_SHEET * LEAD_SHORTEST / (LEAD_WIDTH + 6e-9)
+
+
 def lead_length_m(resistance):
     """Length of a rppd of LEAD_WIDTH with this resistance, contacts included."""
     body = resistance - 2 * RPPD_CONTACT / LEAD_WIDTH
@@ -383,6 +488,9 @@ def write_param(values, cell, coefficients, source, stream):
         print(f"* range {range_bit} cell at k = 1: G {cell.g[range_bit] * 1e6:.2f} uS, "
               f"pole {cell.pole_hz[range_bit] / 1e6:.0f} MHz, gout {cell.gout[range_bit] * 1e6:.3f} uS, "
               f"cin {cell.cin[range_bit] * 1e15:.1f} fF, cout {cell.cout[range_bit] * 1e15:.1f} fF", file=stream)
+    if cell.scaling is not None:
+        delays = ", ".join(f"{name[2:]} {cell.delay_s(values[name]) * 1e12:.0f}" for name, *_ in CELLS)
+        print(f"* excess delay of each cell at 10 MHz, ps (negative leads): {delays}", file=stream)
     print(f"* cmfb sense loading per side: {cell.sense_fixed * 1e15:.1f} fF and "
           f"{cell.sense_per_k * 1e15:.1f} fF per unit of k on the node", file=stream)
     scales = values.get("swing_scales", {})
@@ -404,8 +512,16 @@ def write_param(values, cell, coefficients, source, stream):
         if resistance > 0:
             line += f" {LEAD[name]}={resistance:.1f} {LEAD[name]}l={lead_length_m(resistance):.4e}"
         print(line, file=stream)
-    target = ideal.trim_target_db(BAND_EDGE_HZ[1], coefficients)
-    print(f".param trim_target_db={target:.3f}", file=stream)
+    unit = values["ceu_f"]
+    counts = ", ".join(f"{name[:-2]} {count}" for name, count in EQUALISER_UNITS.items())
+    print(f"* equaliser capacitors in units of ceu_f per side: {counts}", file=stream)
+    print(f".param ceu_f={unit:.4e} ceu_w={cap_side_m(unit):.4e}", file=stream)
+    ideal_target = ideal.trim_target_db(BAND_EDGE_HZ[1], coefficients)
+    targets = " ".join(f"trim_target_db{range_bit}={trim_gain_db(values, cell, range_bit):.3f}"
+                       for range_bit in (0, 1))
+    print(f"* trim targets: the solved channel's gain at 1.5 fb against fb/10 in each range, "
+          f"where the ideal cascade gives {ideal_target:.3f} dB", file=stream)
+    print(f".param {targets}", file=stream)
 
 
 def main(argv=None):
@@ -413,16 +529,17 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--cell", help="run.log of the transconductor bench")
     parser.add_argument("--cmfb", help="run.log of the cmfb bench, for the sense loading of each node")
+    parser.add_argument("--scaling", help="run.log of the cell_scaling bench, for G(f) of every k")
     source.add_argument("--ideal-g-us", type=float, help="ideal cells of this range-1 G")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
     if arguments.cell:
-        if not arguments.cmfb:
-            parser.error("--cell needs --cmfb")
-        cell = read_cell(arguments.cell, arguments.cmfb)
-        origin = ("the transconductor and cmfb benches, `signoff sim signoff/dontdroop.toml transconductor "
-                  "--corner tt` and the same for cmfb (schematic)")
+        if not (arguments.cmfb and arguments.scaling):
+            parser.error("--cell needs --cmfb and --scaling")
+        cell = replace(read_cell(arguments.cell, arguments.cmfb), scaling=read_scaling(arguments.scaling))
+        origin = ("the transconductor, cmfb and cell_scaling benches, `signoff sim signoff/dontdroop.toml "
+                  "transconductor --corner tt` and the same for the other two (schematic)")
     else:
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
     coefficients = fit.COEFFICIENTS

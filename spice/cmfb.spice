@@ -59,11 +59,4 @@ xpd dump dump pd vdd sg13_hv_pmos w=8u l=2u ng=2
 xcfp cmc inp cap_cmim w={aff} l={aff}
 xcfn cmc inn cap_cmim w={aff} l={aff}
 
-* estimated wire loads
-cwcmc cmc vss 10f
-cwdump dump vss 3f
-cwsp sp vss 2f
-cwsq sq vss 2f
-cwsn sn vss 2f
-cwso so vss 2f
 .ends cmfb

@@ -21,26 +21,39 @@ xel inp inn outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 vss vdd vss tr
 xet outn outp outp outn cmco tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k_et}
 
 * integrating capacitors, per side to ground, each behind a phase-lead rppd
-* whose zero sits on the cells' parasitic pole (R C = 1/wp, the same in both ranges)
+* whose zero sits on the cells' parasitic pole (R C = 1/wp, the same in both ranges);
+* each is a whole number of one unit (ceu_w square), drawn as one common-centroid array
 xr1p v1p ce1p_top vss rppd w=4u l={ce1_rl} b=0
-xc1p ce1p_top vss cap_cmim w={ce1_w} l={ce1_w}
 xr1n v1n ce1n_top vss rppd w=4u l={ce1_rl} b=0
-xc1n ce1n_top vss cap_cmim w={ce1_w} l={ce1_w}
 xr2p v2p ce2p_top vss rppd w=4u l={ce2_rl} b=0
-xc2p ce2p_top vss cap_cmim w={ce2_w} l={ce2_w}
 xr2n v2n ce2n_top vss rppd w=4u l={ce2_rl} b=0
-xc2n ce2n_top vss cap_cmim w={ce2_w} l={ce2_w}
+xc1p1 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p2 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p3 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p4 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p5 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p6 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p7 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p8 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p9 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1p10 ce1p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n1 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n2 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n3 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n4 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n5 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n6 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n7 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n8 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n9 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc1n10 ce1n_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc2p1 ce2p_top vss cap_cmim w={ceu_w} l={ceu_w}
+xc2n1 ce2n_top vss cap_cmim w={ceu_w} l={ceu_w}
 
 * common-mode loops
 xcmv1 v1p v1n vcm cmcv1 bias vdd vss cmfb k={k_e1}
 xcmv2 v2p v2n vcm cmcv2 bias vdd vss cmfb k={k_e2+k_e4+k_e5}
 xcmo outp outn vcm cmco bias vdd vss cmfb k={k_e3+k_ef+k_el+k_et}
 
-* estimated wire loads, about 100 um of metal 2 per node
-cw1p v1p vss 15f
-cw1n v1n vss 15f
-cw2p v2p vss 20f
-cw2n v2n vss 20f
-cwop outp vss 20f
-cwon outn vss 20f
+* no estimated wire loads: the drawn equaliser's extraction carries its wiring
 .ends equaliser

@@ -80,12 +80,6 @@ xrpa2 ua2 pa2 vss rppd w={wrp5} l={lrp5} b=0
 xpa2 fa2 cmc pa2 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
 xka2 outp pcas fa2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
 
-* estimated wire loads
-cwsa1 sa1 vss 3f
-cwsa2 sa2 vss 3f
-cwfa1 fa1 vss 3f
-cwfa2 fa2 vss 3f
-
 * half b
 xmb1 fb1 inp sb1 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
 xmb2 fb2 inn sb2 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
@@ -148,14 +142,4 @@ xxb2 cb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
 xwb1 gb1 range vdd vdd sg13_hv_pmos w=1u l=0.5u
 xwb2 gb2 range vdd vdd sg13_hv_pmos w=1u l=0.5u
 
-* estimated wire loads
-cwsb1 sb1 vss 3f
-cwsb2 sb2 vss 3f
-cwfb1 fb1 vss 3f
-cwfb2 fb2 vss 3f
-
-cwinp inp vss 5f
-cwinn inn vss 5f
-cwoutp outp vss 5f
-cwoutn outn vss 5f
 .ends transconductor
