@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/dontdroop.toml
 
-.PHONY: test job design cell sense scaling signoff
+.PHONY: test job design cell sense scaling signoff crossings FORCE
 
 test:
 	$(PYTHON) -m pytest -q
@@ -27,3 +27,26 @@ design: cell sense scaling
 
 signoff:
 	signoff run $(CONFIG)
+
+# corner crossings, outside CI
+# A run that fails is recorded and the others still run, so the target fails only at the end.
+CROSSING_CONFIG = crossings/crossings.toml
+CROSSING_CORNERS = slow_mos_cold fast_hot_low_supply fast_cold_low_supply fast_cold \
+	slow_mos_fast_passives fast_mos_slow_passives slow_hot
+CROSSING_BENCHES = transconductor cmfb bias startup
+CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench))) \
+	build/crossings/slow_hot/response
+
+crossings: $(CROSSING_RUNS:%=%/status)
+	$(PYTHON) -m dontdroop.crossings --doc doc/crossings.rst $(CROSSING_RUNS)
+
+build/crossings/%/status: FORCE
+	@command="signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --out $(@D) -j 1"; \
+	echo "$$command"; \
+	mkdir -p $(@D); \
+	$$command > $(@D).log 2>&1; \
+	status=$$?; \
+	echo "$$command" > $(@D)/command; \
+	echo $$status > $@
+
+FORCE:

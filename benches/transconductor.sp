@@ -33,6 +33,10 @@ vinn inn 0 dc {1.75-vofs/2} ac -0.5 sin(1.75 -0.25 1meg)
 
 xdut inp inn outp outn cmc tail pcas ncas trim0 trim1 trim2 trim3 range vddc 0 transconductor k=1
 
+* noise sense and simulator temperature, both noiseless and unloaded
+bsense sense 0 v=i(vop)-i(von)
+btemperature temperature 0 v=temper
+
 .options method=gear reltol=1e-4
 
 .control
@@ -124,6 +128,8 @@ foreach r 0 1
   set ifold = $&x
   let x = v(cmc)
   set vcmc = $&x
+  let x = v(temperature)
+  set celsius = $&x
 
   * g, input capacitance and excess phase at 10 MHz
   ac lin 3 100k 10meg
@@ -144,6 +150,21 @@ foreach r 0 1
   echo "margin_pair_range$r = $&mp"
   echo "margin_fold_range$r = $&mf"
   echo "cmc_v_range$r = $vcmc"
+
+  * noise factor at that code, 100 kHz to fb in 100 kHz steps
+  * The inputs are shorted by their sources. Half the differential density is taken per side,
+  * because the noise of the two sides is uncorrelated. KLU breaks .noise, so the deck keeps
+  * the default sparse solver.
+  set gval = $&g
+  let x = 5.5e6*(1 + $r)
+  set band = $&x
+  let x = x/100e3
+  set points = $&x
+  noise v(sense) vinp lin $points 100k $band
+  let density = onoise_total^2/($band - 100e3)/2
+  let factor = density/(4*1.380649e-23*($celsius + 273.15)*$gval)
+  echo "noise_factor_range$r = $&factor"
+  echo "noise_temp_c_range$r = $celsius"
 
   * output conductance per side, outputs driven differentially
   alter vinp ac = 0
