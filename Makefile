@@ -35,7 +35,7 @@ CROSSING_CORNERS = slow_mos_cold fast_hot_low_supply fast_cold_low_supply fast_c
 	slow_mos_fast_passives fast_mos_slow_passives slow_hot
 CROSSING_BENCHES = transconductor cmfb bias startup
 CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench))) \
-	build/crossings/slow_hot/response
+	build/crossings/slow_hot/response build/crossings/fast_cold_low_supply/thd build/crossings/slow_mos_cold/thd
 
 crossings: $(CROSSING_RUNS:%=%/status)
 	$(PYTHON) -m dontdroop.crossings --doc doc/crossings.rst $(CROSSING_RUNS)

@@ -20,10 +20,12 @@ bcm cmcs 0 v={vdd-1.6+2e5*(i(vop)+i(von))}
 rcm cmcs cmc 10k
 ccm cmc 0 1p
 
-vop outp 0 1.75
-von outn 0 1.75
-vinp inp 0 dc 1.75 ac 0.5
-vinn inn 0 dc 1.75 ac -0.5
+* inputs and outputs at the bias block's vcm, as in the channel
+ecm cm 0 vcm 0 1
+vop outp cm 0
+von outn cm 0
+vinp inp cm dc 0 ac 0.5
+vinn inn cm dc 0 ac -0.5
 
 xdut inp inn outp outn cmc tail pcas ncas trim0 trim1 trim2 trim3 range vddc 0 transconductor k={kc}
 

@@ -1,4 +1,4 @@
-* transconductor block bench: short-circuit output current at 1.75 V
+* transconductor block bench: short-circuit output current at the bias common-mode level
 .param code=7 rng=0 vofs=0
 
 vddc vddc 0 {vdd}
@@ -26,10 +26,12 @@ bcm cmcs 0 v={vdd-1.6+2e5*(i(vop)+i(von))}
 rcm cmcs cmc 10k
 ccm cmc 0 1p
 
-vop outp 0 1.75
-von outn 0 1.75
-vinp inp 0 dc {1.75+vofs/2} ac 0.5 sin(1.75 0.25 1meg)
-vinn inn 0 dc {1.75-vofs/2} ac -0.5 sin(1.75 -0.25 1meg)
+* inputs and outputs at the bias block's vcm, as in the channel
+ecm cm 0 vcm 0 1
+vop outp cm 0
+von outn cm 0
+vinp inp cm dc {vofs/2} ac 0.5 sin(0 0.25 1meg)
+vinn inn cm dc {-vofs/2} ac -0.5 sin(0 -0.25 1meg)
 
 xdut inp inn outp outn cmc tail pcas ncas trim0 trim1 trim2 trim3 range vddc 0 transconductor k=1
 

@@ -58,7 +58,7 @@ FIXED_RANGE = ("k_el",)
 SWING_TARGET = 0.95
 
 # range-1 G of one unit of k in the channel
-G_TARGET = 160e-6
+G_TARGET = 140e-6
 
 # capacitors: name, node, other node (None for ground)
 CAPACITORS = (
@@ -240,14 +240,14 @@ def sense_loads(values, cell):
     return {node: cell.sense_fixed + cell.sense_per_k * k for node, k in driven.items()}
 
 
-def nominal(cell, coefficients, scales=None, g_target=G_TARGET):
+def nominal(cell, coefficients, scales=None, g_target=None):
     """Ideal element values for a range-1 G of g_target per unit, before parasitics are absorbed.
 
     scales holds the swing of the ladder nodes and of v1 and v2 against their natural value;
     a node is scaled by the capacitors on it and by the k of the cells that read it.
     """
     scales = {"ladder": 1.0, "v1": 1.0, "v2": 1.0, **(scales or {})}
-    g = g_target
+    g = g_target or G_TARGET
     fb = BAND_EDGE_HZ[1]
     omega_c = 2 * math.pi * ideal.RIPPLE_EDGE_OVER_FB * fb
     values = {"k_in": 2.0, "k_t1": 1.0, "k_r1": 2.0, "k_w1": 1.0, "k_w3": 1.0, "k_r3": 2.0, "k_t3": 1.0}
@@ -275,7 +275,7 @@ def nominal(cell, coefficients, scales=None, g_target=G_TARGET):
         values[name] /= scales["v2"]
 
     # k in units of the measured cell
-    unit = g_target / cell.g[1]
+    unit = g / cell.g[1]
     for name, *_ in CELLS:
         values[name] *= unit
     return values

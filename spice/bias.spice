@@ -64,10 +64,12 @@ xs6 bias bias e6 vss sg13_hv_nmos w=4u l=2u
 xr6 e6 f6 vss rppd w=1u l={lunit} b=0
 xw6 f6 vdd vss vss sg13_hv_nmos w=4u l=0.5u
 
-* vcm: diode over a resistor, decoupled for the cmfb gates
-xp8 vcm p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
-xn8 vcm vcm d8 vss sg13_hv_nmos w=4u l=1u
-xr8 d8 vss vss rppd w=1u l={45k/rsheet*(1u+6n)} b=0
+* vcm: 0.58 of the supply, so it holds 1.25 V under vdd for the pmos cascodes and 1.65 V over vss
+* for the input pairs' sinks at 3.0 V, whatever the code; a core-current reference rose with the
+* code and with temperature and pushed the cascodes into triode at slow and 85 C
+* 300 kohm in all draws 11 uA at 3.3 V
+xr8a vdd vcm vss rppd w=0.5u l={126k/rsheet*(0.5u+6n)} b=0
+xr8b vcm vss vss rppd w=0.5u l={174k/rsheet*(0.5u+6n)} b=0
 xc8 vcm vss cap_cmim w=25u l=25u
 
 * estimated wire loads

@@ -18,13 +18,17 @@
 .param wsw=2u
 
 * unit sink: 15 uA, nmos 4u/2u over 10 kohm (0.15 V)
+* tail 2.4 units: 1.33 of the peak signal current at fast process, -20 C and code 3
+* folded branch 2.2 units: 1.1 of it there, where a constant-gm core's I/gm is lowest
 .param wsink=4u lsink=2u runit=10k
-.param wrs3='1u*max(2.4*k,1)' lrs3='runit/rsheet*(1u+6n)*max(2.4*k,1)/(2.4*k)'
-.param wrs2='1u*max(1.9*k,1)' lrs2='runit/rsheet*(1u+6n)*max(1.9*k,1)/(1.9*k)'
+.param ntail=2.4 nfold=2.2 ntop='ntail+nfold'
+
+.param wrs3='1u*max(ntail*k,1)' lrs3='runit/rsheet*(1u+6n)*max(ntail*k,1)/(ntail*k)'
+.param wrs2='1u*max(nfold*k,1)' lrs2='runit/rsheet*(1u+6n)*max(nfold*k,1)/(nfold*k)'
 
 * unit top source: 15 uA, pmos 8u/2u under 13.3 kohm (0.2 V)
 .param wtop=8u ltop=2u rtop=13.3k
-.param wrp5='1u*max(4.3*k,1)' lrp5='rtop/rsheet*(1u+6n)*max(4.3*k,1)/(4.3*k)'
+.param wrp5='1u*max(ntop*k,1)' lrp5='rtop/rsheet*(1u+6n)*max(ntop*k,1)/(ntop*k)'
 
 * cascodes and range switches
 .param wncas=8u lncas=1u wpcas=16u lpcas=1u wen=4u wenp=4u
@@ -52,32 +56,32 @@ xrab3a sa1 ma3a vss rppd w={wdb} l={ldb8} b=0
 xsab3 ma3a trim3 ma3b vss sg13_hv_nmos w={wsw*8*k} l=0.5u ng=4
 xrab3b ma3b sa2 vss rppd w={wdb} l={ldb8} b=0
 
-* tail sinks, 2.4 units each
-xta1 sa1 tail ta1 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+* tail sinks
+xta1 sa1 tail ta1 vss sg13_hv_nmos w={ntail*wsink*k} l={lsink} ng=2
 xrta1 ta1 ea1 vss rppd w={wrs3} l={lrs3} b=0
 xea1 ea1 vdd vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
-xta2 sa2 tail ta2 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+xta2 sa2 tail ta2 vss sg13_hv_nmos w={ntail*wsink*k} l={lsink} ng=2
 xrta2 ta2 ea2 vss rppd w={wrs3} l={lrs3} b=0
 xea2 ea2 vdd vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
 
-* folded branch sinks, 1.9 units each
+* folded branch sinks
 xca1 outn ncas ca1 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
-xba1 ca1 tail ba1 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xba1 ca1 tail ba1 vss sg13_hv_nmos w={nfold*wsink*k} l={lsink} ng=2
 xrba1 ba1 ga1 vss rppd w={wrs2} l={lrs2} b=0
 xga1 ga1 vdd vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
 xca2 outp ncas ca2 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
-xba2 ca2 tail ba2 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xba2 ca2 tail ba2 vss sg13_hv_nmos w={nfold*wsink*k} l={lsink} ng=2
 xrba2 ba2 ga2 vss rppd w={wrs2} l={lrs2} b=0
 xga2 ga2 vdd vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
 
-* top sources, 4.3 units each, and folding cascodes
+* top sources and folding cascodes
 xqa1 ua1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
 xrpa1 ua1 pa1 vss rppd w={wrp5} l={lrp5} b=0
-xpa1 fa1 cmc pa1 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xpa1 fa1 cmc pa1 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
 xka1 outn pcas fa1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
 xqa2 ua2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
 xrpa2 ua2 pa2 vss rppd w={wrp5} l={lrp5} b=0
-xpa2 fa2 cmc pa2 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xpa2 fa2 cmc pa2 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
 xka2 outp pcas fa2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
 
 * half b
@@ -99,32 +103,32 @@ xrbb3a sb1 mb3a vss rppd w={wdb} l={ldb8} b=0
 xsbb3 mb3a trim3 mb3b vss sg13_hv_nmos w={wsw*8*k} l=0.5u ng=4
 xrbb3b mb3b sb2 vss rppd w={wdb} l={ldb8} b=0
 
-* tail sinks, 2.4 units each
-xtb1 sb1 tail tb1 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+* tail sinks
+xtb1 sb1 tail tb1 vss sg13_hv_nmos w={ntail*wsink*k} l={lsink} ng=2
 xrtb1 tb1 eb1 vss rppd w={wrs3} l={lrs3} b=0
 xeb1 eb1 range vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
-xtb2 sb2 tail tb2 vss sg13_hv_nmos w={2.4*wsink*k} l={lsink} ng=2
+xtb2 sb2 tail tb2 vss sg13_hv_nmos w={ntail*wsink*k} l={lsink} ng=2
 xrtb2 tb2 eb2 vss rppd w={wrs3} l={lrs3} b=0
 xeb2 eb2 range vss vss sg13_hv_nmos w={wen*3*k} l=0.5u ng=2
 
-* folded branch sinks, 1.9 units each
+* folded branch sinks
 xcb1 outn ncas cb1 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
-xbb1 cb1 tail bb1 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xbb1 cb1 tail bb1 vss sg13_hv_nmos w={nfold*wsink*k} l={lsink} ng=2
 xrbb1 bb1 gb1 vss rppd w={wrs2} l={lrs2} b=0
 xgb1 gb1 range vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
 xcb2 outp ncas cb2 vss sg13_hv_nmos w={wncas*k} l={lncas} ng=2
-xbb2 cb2 tail bb2 vss sg13_hv_nmos w={1.9*wsink*k} l={lsink} ng=2
+xbb2 cb2 tail bb2 vss sg13_hv_nmos w={nfold*wsink*k} l={lsink} ng=2
 xrbb2 bb2 gb2 vss rppd w={wrs2} l={lrs2} b=0
 xgb2 gb2 range vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
 
-* top sources, 4.3 units each, and folding cascodes
+* top sources and folding cascodes
 xqb1 ub1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
 xrpb1 ub1 pb1 vss rppd w={wrp5} l={lrp5} b=0
-xpb1 fb1 cmc pb1 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xpb1 fb1 cmc pb1 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
 xkb1 outn pcasb fb1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
 xqb2 ub2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
 xrpb2 ub2 pb2 vss rppd w={wrp5} l={lrp5} b=0
-xpb2 fb2 cmc pb2 vdd sg13_hv_pmos w={4.3*wtop*k} l={ltop} ng=4
+xpb2 fb2 cmc pb2 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
 xkb2 outp pcasb fb2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
 
 * parking of half b at range 0: its cascode gates, pair sources and sink chains go to vdd, so

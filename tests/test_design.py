@@ -32,9 +32,10 @@ def test_nominal_ideal_cells_give_the_ladder(coefficients):
     assert np.max(np.abs(error_db)) < 0.1
 
 
-def test_solve_absorbs_a_known_parasitic_pole(coefficients):
+def test_solve_absorbs_a_known_parasitic_pole(coefficients, monkeypatch):
     # a 150 MHz pole in every cell and the 2 pF load move the nominal values by more than a dB;
     # with the equaliser's capacitors held at ten units to one, 0.18 dB of it remains
+    monkeypatch.setattr(design, "G_TARGET", 160e-6)
     cell = replace(design.ideal_cell(200e-6), pole_hz={0: 150e6, 1: 150e6})
     start = design.nominal(cell, coefficients)
     solved = design.solve(cell, coefficients)
@@ -146,8 +147,9 @@ def test_read_cell_refuses_missing_input(tmp_path):
         design.read_cell(path, sense)
 
 
-def test_solve_absorbs_the_cmfb_sense_loading(coefficients):
-    # 150 fF per unit of k adds about 20% to the ladder's node capacitors
+def test_solve_absorbs_the_cmfb_sense_loading(coefficients, monkeypatch):
+    # 150 fF per unit of k adds about 20% to the ladder's node capacitors at 160 uS per unit
+    monkeypatch.setattr(design, "G_TARGET", 160e-6)
     cell = replace(design.ideal_cell(200e-6), sense_fixed=10e-15, sense_per_k=150e-15)
     naive = design.solve(design.ideal_cell(200e-6), coefficients)
     solved = design.solve(cell, coefficients)
