@@ -50,3 +50,15 @@ build/crossings/%/status: FORCE
 	echo $$status > $@
 
 FORCE:
+
+# the drawn equaliser: KLayout's Python with the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_PYTHON = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+
+.PHONY: layout layout-picture
+
+layout:
+	$(KLAYOUT_PYTHON) layout/equaliser.py
+
+layout-picture:
+	$(KLAYOUT_PYTHON) layout/equaliser.py --picture doc/layout_equaliser.png

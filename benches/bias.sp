@@ -1,5 +1,5 @@
 * bias block bench: lines and core current after a supply ramp
-.param code=7 rng=0
+.param code=6 rng=0
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vt0 trim0 0 {vdd*(code%2)}
@@ -15,7 +15,7 @@ xdut trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vdd 0 bias
 
 .control
 * the self-biased core is read at the end of a transient, never from an op
-foreach c 0 15 7
+foreach c 0 15 6
   alterparam code = $c
   alterparam rng = 0
   reset

@@ -1,5 +1,5 @@
 * transconductor at several k: g per unit k and excess delay, for the design solve
-.param code=7 rng=1 kc=1
+.param code=6 rng=1 kc=1
 
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}

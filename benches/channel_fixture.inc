@@ -6,7 +6,7 @@
 * stepping of each operating point at the slow corner from about 110 s to 20 s
 .options rshunt=1e11
 .include spice/channel.spice
-.param code=7
+.param code=6
 .param supply_ac=0
 .param supply_start=1
 .csparam trim_fb={fb_hz}

@@ -1,7 +1,7 @@
 * bias start-up after a supply ramp and from a held zero-current state
 .param rng='fs_mhz > 20 ? 1 : 0'
 .param static=0
-.param code=7
+.param code=6
 
 * supplies: the dc values serve the op, the ramp or the held level the transient
 vdd vdd 0 dc {vdd} pwl(0 {vdd*static} 10u {vdd})

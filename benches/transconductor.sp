@@ -1,5 +1,5 @@
 * transconductor block bench: short-circuit output current at the bias common-mode level
-.param code=7 rng=0 vofs=0
+.param code=6 rng=0 vofs=0
 
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
@@ -45,7 +45,7 @@ btemperature temperature 0 v=temper
 set pi = 3.14159265358979
 
 * gm*rs/2 from the pair gm at balance and rs from a 50 mV offset
-foreach c 0 7 15
+foreach c 0 6 15
   alterparam code = $c
   alterparam rng = 0
   alterparam vofs = 0

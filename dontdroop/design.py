@@ -58,7 +58,7 @@ FIXED_RANGE = ("k_el",)
 SWING_TARGET = 0.95
 
 # range-1 G of one unit of k in the channel
-G_TARGET = 140e-6
+G_TARGET = 155e-6
 
 # capacitors: name, node, other node (None for ground)
 CAPACITORS = (

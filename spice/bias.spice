@@ -3,7 +3,7 @@
 * core resistor: the degeneration network at twice its conductance (widths doubled), so
 * gm*Rs/2 of every cell holds over the trim range
 .param rdeg=12.4k rsheet=260
-.param wbf=4u lbf='rdeg/0.769/rsheet*(2u+6n)'
+.param wbf=4u lbf='rdeg/0.785/rsheet*(2u+6n)'
 .param wbb=1u
 .param lbb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)'
 .param lbb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)'
@@ -13,7 +13,7 @@
 * unit sink as in the transconductor: 15 uA, nmos 4u/2u over 10 kohm and an on switch
 .param lunit='10k/rsheet*(1u+6n)'
 
-* constant-gm core, 15 uA at code 7
+* constant-gm core, 15 uA at nominal, between codes 6 and 7
 .param wcore=8u
 xn1 n1 n1 vss vss sg13_hv_nmos w={wcore} l=1u ng=2
 xn2 p1 n1 r1 vss sg13_hv_nmos w={4*wcore} l=1u ng=8

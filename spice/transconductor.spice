@@ -4,12 +4,12 @@
 * pair: moderate inversion, about 45 uA and 350 uS per device at k = 1
 .param wpair=32u lpair=1u
 
-* degeneration at code 7: 14.3 kohm between sources, gm*Rs/2 = 2.5
-* fixed part 0.769 of the code-7 conductance, branches 0.033 per step; each branch is
+* degeneration at nominal, between codes 6 and 7: 14.3 kohm between sources, gm*Rs/2 = 2.5
+* fixed part 0.785 of the nominal conductance, branches 0.033 per step; each branch is
 * split around its switch, so the switch sits at the source common mode
 .param rdeg=12.4k rsheet=260
 .param sk='max(k,1)' lk='max(1/k,1)'
-.param wdf='2u*sk' ldf='rdeg/0.769/rsheet*(2u+6n)*lk'
+.param wdf='2u*sk' ldf='rdeg/0.785/rsheet*(2u+6n)*lk'
 .param wdb='0.5u*sk'
 .param ldb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)*lk'
 .param ldb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)*lk'
