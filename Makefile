@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/dontdroop.toml
 
-.PHONY: test job design cell sense scaling signoff crossings FORCE
+.PHONY: test job design cell sense scaling wiring signoff crossings FORCE
 
 test:
 	$(PYTHON) -m pytest -q
@@ -18,11 +18,17 @@ sense:
 scaling:
 	signoff sim $(CONFIG) cell_scaling --corner tt
 
-design: cell sense scaling
+# the equaliser's wiring comes from the layout drawn from the last solve, so a solve that moves
+# the sizes much should be followed by another
+wiring: layout
+	signoff extract signoff/equaliser.toml equaliser
+
+design: cell sense scaling wiring
 	$(PYTHON) -m dontdroop.design \
 		--cell build/signoff/dontdroop.sim.transconductor/spec/transconductor/tt/run.log \
 		--cmfb build/signoff/dontdroop.sim.cmfb/spec/cmfb/tt/run.log \
 		--scaling build/signoff/dontdroop.sim.cell_scaling/spec/cell_scaling/tt/run.log \
+		--wiring build/extracted/equaliser.spice \
 		--output spice/design.param
 
 signoff:

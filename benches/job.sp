@@ -5,6 +5,10 @@ whole channel from a zero-order-hold staircase at full scale
 .param tone=0.25
 .include benches/channel_fixture.inc
 
+* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
+* solver, because KLU breaks .noise
+.options klu
+
 * DAC staircase of tones at fs/27 and 10 fs/27, 0.25 V peak differential each, 2 ns edges
 .func level(n) {tone*(sin(2*pi*n/27) + sin(2*pi*10*n/27))}
 .func stair(t) {level(floor(t/sample)-1) + (level(floor(t/sample)) - level(floor(t/sample)-1))*min(1, (t - floor(t/sample)*sample)/2n)}

@@ -7,7 +7,7 @@
 * one integrating node: the cells that drive it with their inputs at vcm, its cmfb, the
 * node capacitor behind its lead resistor, and the cells that read it
 .subckt cmloop trim0 trim1 trim2 trim3 range vdd vss
-+ k=1 kfixed=0 kread=0 wnode=0 lnode=0 wnotch=0 cwire=0 cload=0 rload=0 av=0 ai=0
++ k=1 kfixed=0 kread=0 wnode=0 lnode=0 wnotch=0 cwire=0 ccontrol=0 cload=0 rload=0 av=0 ai=0
 xb trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vdd vss bias
 
 xg vcm vcm outp outn cmcx tail pcas ncas trim0 trim1 trim2 trim3 range vdd vss transconductor k={k}
@@ -42,6 +42,11 @@ rl outp outn {rload}
 cwp outp vss {cwire}
 cwn outn vss {cwire}
 
+* wiring of the common-mode control net, on the cells' side of the probe
+.if (ccontrol > 0)
+cwc cmcx vss {ccontrol}
+.endif
+
 * readers load the node with their common-mode input capacitance; their own outputs
 * sit on 1 pF per side under a cmfb of their own
 .if (kread > 0)
@@ -63,23 +68,23 @@ vrange range 0 {vdd*rng}
 * operating point at range 0 on the slow corner falls back to a transient one
 .if (loop_index == 1)
 xloop trim0 trim1 trim2 trim3 range vdd 0 cmloop k={k_in+k_t1+k_r1} kread={k_t1+k_w1}
-+ wnode={c1_w} lnode={c1_rl} wnotch={c2_w} cwire=25f av={av} ai={ai}
++ wnode={c1_w} lnode={c1_rl} wnotch={c2_w} cwire=25f ccontrol=180f av={av} ai={ai}
 .elseif (loop_index == 2)
 xloop trim0 trim1 trim2 trim3 range vdd 0 cmloop k={k_w1+k_w3} kread={k_r1+k_r3}
-+ wnode={cl_w} lnode={cl_rl} cwire=20f av={av} ai={ai}
++ wnode={cl_w} lnode={cl_rl} cwire=20f ccontrol=120f av={av} ai={ai}
 .elseif (loop_index == 3)
 xloop trim0 trim1 trim2 trim3 range vdd 0 cmloop k={k_r3+k_t3} kread={k_t3+k_w3+k_e5+k_ef+k_el}
-+ wnode={c3_w} lnode={c3_rl} wnotch={c2_w} cwire=25f av={av} ai={ai}
++ wnode={c3_w} lnode={c3_rl} wnotch={c2_w} cwire={25e-15+wire_n3} ccontrol=120f av={av} ai={ai}
 .elseif (loop_index == 4)
 xloop trim0 trim1 trim2 trim3 range vdd 0 cmloop k={k_e1} kread={k_e4}
-+ wnode={ce1_w} lnode={ce1_rl} cwire=15f av={av} ai={ai}
++ wnode={ce1_w} lnode={ce1_rl} cwire={wire_v1} ccontrol={wire_cmcv1} av={av} ai={ai}
 .elseif (loop_index == 5)
 xloop trim0 trim1 trim2 trim3 range vdd 0 cmloop k={k_e2+k_e4+k_e5} kread={k_e1+k_e3}
-+ wnode={ce2_w} lnode={ce2_rl} cwire=20f av={av} ai={ai}
++ wnode={ce2_w} lnode={ce2_rl} cwire={wire_v2} ccontrol={wire_cmcv2} av={av} ai={ai}
 .else
 * output: the 2 pF per side and 100 kohm differential load, and the load slice at range 0
 xloop trim0 trim1 trim2 trim3 range vdd 0 cmloop k={k_e3+k_ef+k_et} kfixed={k_el} kread={k_e2+k_et}
-+ cwire=20f cload=2p rload=100k av={av} ai={ai}
++ cwire={wire_out} ccontrol={wire_cmco} cload=2p rload=100k av={av} ai={ai}
 .endif
 
 .options method=gear reltol=1e-4

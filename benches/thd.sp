@@ -3,6 +3,10 @@ channel distortion at 1 MHz and 1 Vpp differential output
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
+* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
+* solver, because KLU breaks .noise
+.options klu
+
 * 0.5 V peak differential in, the channel gain at 1 MHz is one
 vsp sp 0 dc 1.75 ac 0.5 sin(1.75 0.25 1meg)
 vsn sn 0 dc 1.75 ac 0.5 180 sin(1.75 -0.25 1meg)

@@ -40,8 +40,8 @@ The plan was reviewed before design work against the specification alone, by wor
    * - R6
      - The trim span was too narrow for the fast corner at 27 C and the slow corner at 85 C.
      - minor
-     - Linear steps of 3.3% of nominal, code 7 nominal, span 0.77 to 1.26.
-     - response bench trim_code at every corner: 2 to 15 in the last signoff run, so the slow corner at 27 MS/s reaches the end of the span and the row is not yet met (listed in signoff/pending as trim_span)
+     - Linear steps of 3.3% of nominal, span 0.785 to 1.28 with the nominal between codes 6 and 7.
+     - response bench trim_code at every corner, and at slow process and 85 C in ``make crossings`` (doc/crossings.rst); the nominal sits between codes 6 and 7, so that the fast corner and slow process at 85 C both keep a code in hand
    * - R7
      - With the pole Q bounded at 1.0 the fit fell 0.06 dB short of the boost at fb.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before design work against the specification alone, by wor
      - Start-up was held only in one range and the range change had no bench.
      - minor
      - The start-up row runs at both fs_mhz, and a range-change bench shows the 20 us settling.
-     - startup bench; the range-change bench is listed in signoff/pending
+     - startup bench at both fs_mhz; the range_change bench and its own row
    * - R10
      - One phase-margin figure cannot hold six loops.
      - note
@@ -70,10 +70,30 @@ The plan was reviewed before design work against the specification alone, by wor
    * - C1
      - A constant-gm core's current falls by 0.59 to 0.71 from 85 C to -20 C at fixed G, so margins set at the fast corner (85 C) leave the cells clipping below 1 Vpp at fast process and -20 C.
      - serious
-     - The pair and folded-branch margins are set at fast process and -20 C, and G is chosen again so that power and noise still close.
-     - the row thd_cold_fast of signoff/dontdroop.toml (thd at fast process and -20 C, both ranges); G is not chosen again yet, and the transconductor bench does not yet print its margins at that crossing
+     - The pair and folded-branch margins are set at fast process and -20 C. The folded branch carries 2.2 unit currents against 2.4 for each tail, and one unit of k is 155 uS at 27 MS/s.
+     - the row thd_cold_fast of signoff/dontdroop.toml (fast process, -20 C, both ranges); ``make crossings`` prints the cell's margins at ff, -20 C at 3.0 and 3.6 V (doc/crossings.rst) and runs the channel's thd bench at ff, -20 C, 3.0 V
    * - C2
      - A 10 us supply ramp injects about 0.3 uA per pF into the bias lines, which can start a core whose start-up branch is weak or miswired, so the start-up row cannot tell such a core from a good one.
      - serious
      - The start-up bench also releases the core from a forced zero-current state at full static supply with no kick, and prints the settled core current against its expected value.
-     - the rows startup_static and startup_static_current of signoff/dontdroop.toml, at every corner in both ranges
+     - the rows startup_static and startup_static_current of signoff/dontdroop.toml, at every corner in both ranges, and the startup bench at every crossing (doc/crossings.rst)
+   * - F1
+     - At fast process, -20 C and a low trim code the cell's I/gm is lowest, and at 1.5 uA/uS the folded branch keeps only 1.01 to 1.07 of the peak signal current.
+     - serious
+     - The cell draws 1.47 uA per uS at tt (folded branch 2.2 units, top source 4.6). The first cut drew 1.38 and printed a branch margin of 1.01 at ff, -20 C, 3.0 V (doc/failures/folded-branch-margin.rst).
+     - ``make crossings``: the transconductor bench prints margin_pair and margin_fold at fast_cold and fast_cold_low_supply (at least 1.34 and 1.16)
+   * - F2
+     - Noise at the slow corner and 85 C exceeds 250 uV at 170 uS with a noise factor of 4.
+     - serious
+     - A noise factor of at most 3.4 and G near 160 uS. The cell reaches 3.9 to 4.3, so G is held at 155 uS per unit of k, which keeps the noise row within its limit.
+     - the noise row at slow, 85 C; ``make crossings`` prints the cell's noise_factor at slow_hot, where it misses the 3.4 budget (doc/crossings.rst)
+   * - F3
+     - With F1's current, 16 mW allows G of at most 162 uS, where a noise factor of 4 gives 270 uV, so power, noise and margin did not close together.
+     - serious
+     - One unit of k is 155 uS with 1.47 uA/uS, so power and noise close with a few percent each.
+     - the power row at tt and the noise row at slow, 85 C
+   * - F4
+     - The load compensation followed the range, so at 13.5 MS/s the dc gain was 0.947 and the input and n3 swung 5% above the output.
+     - serious
+     - A fixed load slice (xel, its range pin tied low) carries the 50 kohm per side at the same G in both ranges.
+     - tests/test_design.py (test_the_load_slice_does_not_double_with_the_range and test_solve_keeps_the_output_termination_and_dc_gain_in_both_ranges); the job bench's node peaks

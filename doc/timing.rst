@@ -27,4 +27,6 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
      - 30 min
      - ``time bash .ci/run`` on a clean clone of the tree that added this page's other figures, with HOME set to an empty folder and nothing else running; its signoff run ended SIGNOFF OPEN
 
+With the equaliser drawn, every channel bench simulates its extraction, about 15,000 capacitors and 800 devices. One response run at tt (trim search and final AC) took 218 s with the default solver and 147 s with ``.options klu``, run side by side on copies of the same deck, with the same trim gains to four digits. The channel benches therefore select KLU, except the noise bench, because KLU breaks ``.noise``.
+
 The operating point is the cost: every point needs gmin stepping, and at the slow corner each one takes about 8 s even with the shunt option. One channel operating point and AC is over its budget by a factor of six, and the trim search's six AC runs repeat it in every bench.

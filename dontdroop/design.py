@@ -11,6 +11,7 @@ parasitic pole, the output pole and the load.
 import argparse
 import csv
 import math
+import re
 import sys
 from dataclasses import dataclass, replace
 
@@ -70,9 +71,16 @@ CAPACITORS = (
     ("ce2_f", "v2", None),
 )
 
-# estimated wire loads per side, as placed in ladder.spice; the equaliser's nodes have none,
-# since its drawn layout's extraction carries them
+# estimated wire loads per side, as placed in ladder.spice; the drawn equaliser's own wiring
+# comes from its extraction (Cell.wiring)
 WIRE_LOADS = {"n1": 25e-15, "nl": 20e-15, "n3": 25e-15, "v1": 0.0, "v2": 0.0, "out": 0.0}
+
+# the equaliser's nets in its extracted netlist, as nodes of the solve
+EXTRACTED_NODES = {"inp": "n3", "inn": "n3", "v1p": "v1", "v1n": "v1", "v2p": "v2", "v2n": "v2",
+                   "outp": "out", "outn": "out"}
+
+# its common-mode control nets, whose wiring the stability bench puts on each loop
+CONTROL_NETS = ("cmcv1", "cmcv2", "cmco")
 
 # phase-lead resistors in series with the integrating capacitors: R C = 1/wp puts a zero on
 # the cells' parasitic pole, and because wp does not move with the range, one R serves both
@@ -124,6 +132,7 @@ class Cell:
     sense_fixed: float = 0.0
     sense_per_k: float = 0.0
     scaling: Scaling = None
+    wiring: dict = None
 
     def transconductance(self, freq, range_bit, k=1.0):
         if self.scaling is None:
@@ -134,6 +143,48 @@ class Cell:
         """Excess delay of one cell of this k at freq, negative where it leads."""
         phase = -np.angle(self.transconductance(np.array([freq]), 1, k)[0])
         return phase / (2 * math.pi * freq)
+
+
+def wire_loads(cell):
+    """Wire capacitance per side on each node: the ladder's estimates and the equaliser's extraction."""
+    loads = dict(WIRE_LOADS)
+    for node, capacitance in (cell.wiring or {}).items():
+        if node in NODES:
+            loads[node] = loads.get(node, 0.0) + capacitance
+    return loads
+
+
+def read_wiring(path):
+    """Capacitance per side on the equaliser's signal nets in its extracted netlist, each capacitor
+    counted in full on every net that it touches, and each node the mean of its two sides."""
+    units = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+    totals = {net: 0.0 for net in (*EXTRACTED_NODES, *CONTROL_NETS)}
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not any(line.lower().startswith(".subckt equaliser") for line in lines):
+        raise ValueError(f"{path}: no .subckt equaliser")
+    for line in lines:
+        if not line[:1] in ("C", "c"):
+            continue
+        words = line.split()
+        match = re.fullmatch(r"([-+\d.e]+)([afp]?)", words[3].lower()) if len(words) >= 4 else None
+        if match is None:
+            raise ValueError(f"{path}: cannot read '{line}'")
+        value = float(match[1]) * units.get(match[2], 1.0)
+        for net in words[1:3]:
+            if net in totals:
+                totals[net] += value
+    if not all(totals.values()):
+        missing = ", ".join(net for net, value in totals.items() if not value)
+        raise ValueError(f"{path}: no capacitance on {missing}")
+    wiring = {}
+    for net, node in EXTRACTED_NODES.items():
+        wiring[node] = wiring.get(node, 0.0) + totals[net] / 2
+    wiring.update({net: totals[net] for net in CONTROL_NETS})
+    return wiring
 
 
 def read_scaling(path):
@@ -315,7 +366,7 @@ def node_voltages(freq, values, cell, range_bit):
             add(node, other, -branch)
             add(other, node, -branch)
 
-    for node, capacitance in WIRE_LOADS.items():
+    for node, capacitance in wire_loads(cell).items():
         add(node, node, s * capacitance)
     for node, capacitance in sense_loads(values, cell).items():
         add(node, node, s * capacitance)
@@ -367,7 +418,7 @@ def solve_scaled(cell, coefficients, scales, guess=None):
     ladder_scale = scales.get("ladder", 1.0)
 
     # parasitic capacitance on each node comes out of its capacitor
-    parasitic = {node: WIRE_LOADS.get(node, 0.0) for node in NODES}
+    parasitic = {node: wire_loads(cell).get(node, 0.0) for node in NODES}
     for node, capacitance in sense_loads(start, cell).items():
         parasitic[node] += capacitance
     for name, source, destination, _ in CELLS:
@@ -491,6 +542,11 @@ def write_param(values, cell, coefficients, source, stream):
     if cell.scaling is not None:
         delays = ", ".join(f"{name[2:]} {cell.delay_s(values[name]) * 1e12:.0f}" for name, *_ in CELLS)
         print(f"* excess delay of each cell at 10 MHz, ps (negative leads): {delays}", file=stream)
+    if cell.wiring:
+        print("* drawn equaliser's wiring from its extraction, per side on the signal nodes and in all on the "
+              "common-mode control nets, for the stability bench", file=stream)
+        wiring = " ".join(f"wire_{node}={capacitance:.4e}" for node, capacitance in cell.wiring.items())
+        print(f".param {wiring}", file=stream)
     print(f"* cmfb sense loading per side: {cell.sense_fixed * 1e15:.1f} fF and "
           f"{cell.sense_per_k * 1e15:.1f} fF per unit of k on the node", file=stream)
     scales = values.get("swing_scales", {})
@@ -530,6 +586,7 @@ def main(argv=None):
     source.add_argument("--cell", help="run.log of the transconductor bench")
     parser.add_argument("--cmfb", help="run.log of the cmfb bench, for the sense loading of each node")
     parser.add_argument("--scaling", help="run.log of the cell_scaling bench, for G(f) of every k")
+    parser.add_argument("--wiring", help="the drawn equaliser's extracted netlist, for its wire loads")
     source.add_argument("--ideal-g-us", type=float, help="ideal cells of this range-1 G")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
@@ -537,9 +594,13 @@ def main(argv=None):
     if arguments.cell:
         if not (arguments.cmfb and arguments.scaling):
             parser.error("--cell needs --cmfb and --scaling")
-        cell = replace(read_cell(arguments.cell, arguments.cmfb), scaling=read_scaling(arguments.scaling))
+        cell = replace(read_cell(arguments.cell, arguments.cmfb), scaling=read_scaling(arguments.scaling),
+                       wiring=read_wiring(arguments.wiring) if arguments.wiring else None)
         origin = ("the transconductor, cmfb and cell_scaling benches, `signoff sim signoff/dontdroop.toml "
                   "transconductor --corner tt` and the same for the other two (schematic)")
+        if arguments.wiring:
+            origin += (", and the wiring of the equaliser drawn from the previous solve, "
+                       "`signoff extract signoff/equaliser.toml equaliser`")
     else:
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
     coefficients = fit.COEFFICIENTS

@@ -45,4 +45,9 @@ cwlp nlp vss 20f
 cwln nln vss 20f
 cw3p outp vss 25f
 cw3n outn vss 25f
+
+* common-mode control nets, about 60 fF for each cell that they reach, as the drawn equaliser's
+cwc1 cmc1 vss 180f
+cwcl cmcl vss 120f
+cwc3 cmc3 vss 120f
 .ends ladder

@@ -202,3 +202,33 @@ def test_read_scaling_refuses_missing_or_garbled_input(tmp_path):
     no_unit.write_text("\n".join(line for line in text.splitlines() if " k 1 " not in line))
     with pytest.raises(ValueError, match="k = 1"):
         design.read_scaling(no_unit)
+
+
+def test_read_wiring_counts_each_capacitor_on_every_net_it_touches():
+    wiring = design.read_wiring(CASES / "extracted_equaliser.spice")
+    assert wiring["v1"] == pytest.approx((40e-15 + 5e-15 + 50e-15 + 5e-15) / 2)
+    assert wiring["v2"] == pytest.approx((100e-15 + 0.02e-15 + 120e-15) / 2)
+    assert wiring["out"] == pytest.approx(150e-15)
+    assert wiring["n3"] == pytest.approx(70e-15)
+    assert wiring["cmco"] == pytest.approx(100e-15)
+    cell = replace(design.ideal_cell(200e-6), wiring=wiring)
+    assert design.wire_loads(cell)["n3"] == pytest.approx(design.WIRE_LOADS["n3"] + 70e-15)
+    assert "cmco" not in design.wire_loads(cell)
+
+
+def test_read_wiring_refuses_missing_or_garbled_input(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        design.read_wiring(tmp_path / "none.spice")
+    text = (CASES / "extracted_equaliser.spice").read_text()
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("C5 outp vss 150f", "C5 outp vss 150x"))
+    with pytest.raises(ValueError, match="cannot read 'C5"):
+        design.read_wiring(garbled)
+    no_node = tmp_path / "no_node.spice"
+    no_node.write_text(text.replace("C6 outn vss 150f\n", ""))
+    with pytest.raises(ValueError, match="outn"):
+        design.read_wiring(no_node)
+    other = tmp_path / "other.spice"
+    other.write_text(text.replace(".subckt equaliser", ".subckt ladder"))
+    with pytest.raises(ValueError, match="no .subckt equaliser"):
+        design.read_wiring(other)
