@@ -72,6 +72,13 @@ xr8a vdd vcm vss rppd w=0.5u l={126k/rsheet*(0.5u+6n)} b=0
 xr8b vcm vss vss rppd w=0.5u l={174k/rsheet*(0.5u+6n)} b=0
 xc8 vcm vss cap_cmim w=25u l=25u
 
+* line decoupling: the nmos gate lines to vss and pcas to vdd, so each line rides with the rail
+* under its devices; the drawn equaliser's uneven coupling to these lines set the worst psrr at fb
+xdn ncas vss cap_cmim w=36u l=36u
+xdt tail vss cap_cmim w=36u l=36u
+xdb bias vss cap_cmim w=36u l=36u
+xdp pcas vdd cap_cmim w=36u l=36u
+
 * estimated wire loads
 cwtail tail vss 20f
 cwncas ncas vss 20f
