@@ -41,7 +41,7 @@ The plan was reviewed before design work against the specification alone, by wor
      - The trim span was too narrow for the fast corner at 27 C and the slow corner at 85 C.
      - minor
      - Linear steps of 3.3% of nominal, span 0.785 to 1.28 with the nominal between codes 6 and 7.
-     - response bench trim_code at every corner, and at slow process and 85 C in ``make crossings`` (doc/crossings.rst); the nominal sits between codes 6 and 7, so that the fast corner and slow process at 85 C both keep a code in hand
+     - response bench trim_code at every corner, and at slow process and 85 C in ``make crossings`` (doc/crossings.rst); with the nominal between codes 6 and 7, slow process at 85 C trims to 13 but fast process at -20 C reaches code 0, so the span has no code in hand there (listed in signoff/pending as trim_span)
    * - R7
      - With the pole Q bounded at 1.0 the fit fell 0.06 dB short of the boost at fb.
      - minor

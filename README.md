@@ -16,24 +16,26 @@ The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells,
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dontdroop.toml` of the committed tree, run by `.ci/run` in a clean clone, on the schematic (the equaliser is not drawn yet, so no figure is extracted), with each bench finding its own trim code. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The run ends SIGNOFF OPEN: thd misses -40 dB at the slow corner in the 27 MS/s range, the model is not built, and both stand in signoff/pending with the other open parts.
+Every figure below comes from one `.ci/run` of commit a669d5d in a clean clone (`signoff run signoff/dontdroop.toml` and `signoff run signoff/equaliser.toml`), with each bench finding its own trim code. The ladder and bias are schematic with estimated wire loads; the equaliser is its extracted layout (capacitance only) in every channel bench. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The dontdroop run ends SIGNOFF OPEN: every row is met except model_agreement, whose model is not built yet and stands in signoff/pending with the other open parts. The equaliser's own run ends SIGNOFF PASS.
 
 | row | limit | tt 13.5 / 27 | slow 13.5 / 27 | fast 13.5 / 27 |
 |---|---|---|---|---|
-| trim code (response) | | 8 / 8 | 14 / 15 | 2 / 3 |
-| flatness with the DAC sinc | ±0.6 dB | 0.392 / 0.522 dB | 0.398 / 0.294 dB | 0.343 / 0.198 dB |
-| stopband, 2.5 fb to 100 MHz | 30 dB min | 31.7 / 31.8 dB | 32.8 / 33.5 dB | 33.9 / 31.0 dB |
-| job: band-edge tone against low tone | ±0.6 dB | -0.234 / -0.150 dB | -0.173 / 0.142 dB | -0.063 / 0.057 dB |
-| THD, 1 Vpp out, 1 MHz | -40 dB max | -48.8 / -53.5 dB | -40.7 / **-38.0 dB** | -50.9 / -56.2 dB |
-| PSRR, worst of 16 mismatch samples | 40 dB min | 54.0 / 51.1 dB | | |
-| noise, DC to fb, slow corner at 85 C | 250 µV max | | 134.1 / 132.1 µV (code 15) | |
-| power, 27 MS/s | 16 mW max | 15.26 mW | | |
-| CMFB phase margin, worst of six loops | 45 deg min | worst 54.5 deg, at fast, 27 MS/s | | |
-| bias start-up, ramp and static | 20 µs max | 0.17 µs worst | | |
+| trim code (response) | | 6 / 6 | 12 / 12 | 1 / 1 |
+| flatness with the DAC sinc | ±0.6 dB | 0.252 / 0.263 dB | 0.266 / 0.432 dB | 0.317 / 0.208 dB |
+| stopband, 2.5 fb to 100 MHz | 30 dB min | 34.9 / 34.3 dB | 35.4 / 34.4 dB | 34.0 / 33.8 dB |
+| job: band-edge tone against low tone | ±0.6 dB | 0.181 / 0.033 dB | 0.117 / 0.107 dB | 0.363 / 0.168 dB |
+| THD, 1 Vpp out, 1 MHz | -40 dB max | -47.6 / -52.4 dB | -45.6 / -50.1 dB | -49.9 / -54.7 dB |
+| PSRR, worst of 16 mismatch samples | 40 dB min | 51.3 / 41.2 dB | | |
+| noise, DC to fb, slow corner at 85 C | 250 µV max | | 241.6 / 237.9 µV (code 13) | |
+| power, 27 MS/s | 16 mW max | 14.74 mW | | |
+| CMFB phase margin, worst of six loops | 45 deg min | 57.1 / 49.6 deg | 59.8 / 50.5 deg | 54.1 / 49.1 deg |
+| bias start-up, ramp and static | 20 µs max | 0.12 µs | 0.14 µs | 0.14 µs |
 
-Rows of the project's own, in the same run: THD at fast process and -20 C is -45.1 / -50.1 dB (trim codes 1 and 2), and the bias core started from a forced zero-current state at static supply settles in 0.17 µs at worst, to 1.00 of its expected current at every corner.
+Rows of the project's own, in the same run: THD at fast process and -20 C is -44.6 / -49.2 dB (trim code 0 in both ranges), the bias core started from a forced zero-current state at static supply settles in 0.14 µs at worst to 1.00 of its expected current, and a range change settles in 0.76, 0.83 and 0.71 µs at tt, slow and fast (20 µs max). On its own the drawn equaliser passes DRC and LVS (373,750 µm²), and its gain at fb against fb/10 in the trimmed channel reads 2.55 / 2.38 dB at tt, 2.43 / 2.24 dB at slow and 2.71 / 2.39 dB at fast, against 2.22 to 2.82 dB.
 
-The design solve (`make design`, model) gives 0.29 and 0.34 dB of flatness for the solved network of measured cells in the two ranges, and the fit meets the 2.516 dB boost at fb within 0.01 dB with Qp 1.10, Qz 0.668 and f0 1.61 fb (`make test`). The cell measures 201 µS at k = 1 in the 27 MS/s range with a 480 MHz parasitic pole and 1.38 µA of supply per µS at tt (`make cell`, schematic); one unit of k in the channel is 160 µS.
+The margins are thinnest for PSRR at 27 MS/s (1.2 dB, set by the drawn equaliser's uneven coupling of its differential nets to the supply and bias lines), noise (3%) and the equaliser's boost at slow (0.02 dB). The fast corner at -20 C trims to code 0, the end of the span (doc/crossings.rst), which signoff/pending lists.
+
+The design solve (`make design`, model) gives 0.27 and 0.27 dB of flatness for the solved network of measured cells and the extracted wiring in the two ranges, and the fit meets the 2.516 dB boost at fb within 0.01 dB with Qp 1.10, Qz 0.668 and f0 1.61 fb (`make test`). The cell measures 198 µS at k = 1 in the 27 MS/s range with a 660 MHz parasitic pole and 1.47 µA of supply per µS at tt (`make cell`, schematic); one unit of k in the channel is 155 µS. The corner crossings and the cell's own budgets there are in doc/crossings.rst, and each design failure met so far has a note in doc/failures.
 
 There is no logic in dontdroop: trim and range are static pins that drive thick-oxide switches directly.
 
