@@ -103,7 +103,7 @@ Noise factor
 
 The transconductor bench runs ``.noise`` on the cell at its trimmed code with both inputs held by their sources. The per-side output noise density is taken as half the density of the differential output current, because the two sides' noise is uncorrelated, and is averaged over 100 kHz to the band edge (5.5 MHz in range 0, 11 MHz in range 1). The noise factor is that average divided by 4kT·G, with G the per-side transconductance that the bench measures at 100 kHz and T the simulator's temperature, which the bench prints as noise_temp_c_range0/1. The bench keeps ngspice's default sparse solver, because KLU breaks ``.noise``.
 
-A hand estimate at tt, 27 C and code 7 (gm·Rs/2 = 2.7, G = 101 µS, a thermal-noise factor of 0.7 for every device) gives 0.2 from the pair, 0.9 from the degeneration, 0.6 from the tail sinks, 0.75 from the folded-branch sinks and 1.1 from the top sources. These terms include the body effect of the pair and of the sinks, which raises each resistor's share by about 1.4. Flicker noise above 100 kHz adds about 5%, for a total of about 3.7. ``signoff sim signoff/dontdroop.toml transconductor --corner tt`` prints noise_factor_range0 = 3.96 and noise_factor_range1 = 3.88. The degenerated current sources give about two thirds of the total.
+A hand estimate at tt, 27 C and code 7 (gm·Rs/2 = 2.7, G = 101 µS, a thermal-noise factor of 0.7 for every device) gives 0.2 from the pair, 0.9 from the degeneration, 0.6 from the tail sinks, 0.75 from the folded-branch sinks and 1.1 from the top sources. These terms include the body effect of the pair and of the sinks, which raises each resistor's share by about 1.4. Flicker noise above 100 kHz adds about 5%, for a total of about 3.7. ``signoff sim signoff/dontdroop.toml transconductor --corner tt`` printed noise_factor_range0 = 3.96 and noise_factor_range1 = 3.88 for the cell of that estimate, whose folded branch carried 1.9 units. With 2.2 units the same command prints 4.17 and 4.08 at code 6. The degenerated current sources give about two thirds of the total.
 
 Misses
 ------
