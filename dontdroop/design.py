@@ -145,6 +145,15 @@ class Cell:
         return phase / (2 * math.pi * freq)
 
 
+def read_lines(path):
+    """Lines of a text file; a file that cannot be read is a ValueError like any bad input."""
+    try:
+        with open(path) as stream:
+            return stream.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+
+
 def wire_loads(cell):
     """Wire capacitance per side on each node: the ladder's estimates and the equaliser's extraction."""
     loads = dict(WIRE_LOADS)
@@ -159,11 +168,7 @@ def read_wiring(path):
     counted in full on every net that it touches, and each node the mean of its two sides."""
     units = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
     totals = {net: 0.0 for net in (*EXTRACTED_NODES, *CONTROL_NETS)}
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     if not any(line.lower().startswith(".subckt equaliser") for line in lines):
         raise ValueError(f"{path}: no .subckt equaliser")
     for line in lines:
@@ -191,11 +196,7 @@ def read_scaling(path):
     """Scaling table from the log of the cell_scaling bench, lines of the form
     'scaling range R k K mhz F g_per_k_us G h RE IM'."""
     rows = {}
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     for line in lines:
         if not line.startswith("scaling "):
             continue
@@ -235,11 +236,7 @@ CELL_UNITS = {"g_us": 1e-6, "pole_mhz": 1e6, "gout_us": 1e-6, "cin_ff": 1e-15, "
 def read_figures(path, wanted):
     """Figures named in wanted from a bench log, lines of the form 'name = value'."""
     figures = {}
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     for line in lines:
         name, equals, value = line.partition(" = ")
         if not equals or name.strip() not in wanted:
