@@ -1,33 +1,5 @@
 * transconductor at several k: g per unit k and excess delay, for the design solve
-.param code=6 rng=1 kc=1
-
-vddc vddc 0 {vdd}
-vddb vddb 0 {vdd}
-vt0 trim0 0 {vdd*(code%2)}
-vt1 trim1 0 {vdd*(floor(code/2)%2)}
-vt2 trim2 0 {vdd*(floor(code/4)%2)}
-vt3 trim3 0 {vdd*(floor(code/8)%2)}
-vr range 0 {vdd*rng}
-
-xbias trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vddb 0 bias
-ctail tail 0 6.1p
-cpcas pcas 0 1.65p
-cncas ncas 0 0.75p
-.nodeset v(xbias.n1)=0.81 v(xbias.p1)=1.86 v(tail)=1.26 v(ncas)=1.53 v(pcas)=1.2 v(xbias.sx)=0
-
-* common-mode servo as in the transconductor bench
-bcm cmcs 0 v={vdd-1.6+2e5*(i(vop)+i(von))}
-rcm cmcs cmc 10k
-ccm cmc 0 1p
-
-* inputs and outputs at the bias block's vcm, as in the channel
-ecm cm 0 vcm 0 1
-vop outp cm 0
-von outn cm 0
-vinp inp cm dc 0 ac 0.5
-vinn inn cm dc 0 ac -0.5
-
-xdut inp inn outp outn cmc tail pcas ncas trim0 trim1 trim2 trim3 range vddc 0 transconductor k={kc}
+.include benches/cell_fixture.inc
 
 .options method=gear reltol=1e-4
 

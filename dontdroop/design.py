@@ -154,6 +154,19 @@ def read_lines(path):
         raise ValueError(f"cannot read {path}: {error}") from error
 
 
+def subcircuit(lines, name, path):
+    """The lines of one subcircuit's body in a netlist."""
+    starts = [number for number, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if not starts:
+        raise ValueError(f"{path}: no .subckt {name}")
+    if len(starts) > 1:
+        raise ValueError(f"{path}: {len(starts)} subcircuits named {name}")
+    for number in range(starts[0] + 1, len(lines)):
+        if lines[number].lower().startswith(".ends"):
+            return lines[starts[0] + 1:number]
+    raise ValueError(f"{path}: subcircuit {name} has no .ends")
+
+
 def wire_loads(cell):
     """Wire capacitance per side on each node: the ladder's estimates and the equaliser's extraction."""
     loads = dict(WIRE_LOADS)
@@ -168,9 +181,7 @@ def read_wiring(path):
     counted in full on every net that it touches, and each node the mean of its two sides."""
     units = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
     totals = {net: 0.0 for net in (*EXTRACTED_NODES, *CONTROL_NETS)}
-    lines = read_lines(path)
-    if not any(line.lower().startswith(".subckt equaliser") for line in lines):
-        raise ValueError(f"{path}: no .subckt equaliser")
+    lines = subcircuit(read_lines(path), "equaliser", path)
     for line in lines:
         if not line[:1] in ("C", "c"):
             continue
@@ -280,11 +291,11 @@ def read_cell(path, cmfb_path=None):
 SENSE_FIGURES = ("cin_ff_fixed_range1", "cin_ff_per_k_range1")
 
 
-def sense_loads(values, cell):
+def sense_loads(values, cell, cells=CELLS):
     """Capacitance per side that each node's cmfb puts on it, from the k of the cells it drives."""
-    driven = {node: 0.0 for node in NODES[1:]}
-    for name, _, destination, _ in CELLS:
-        driven[destination] += values[name]
+    driven = {}
+    for name, _, destination, _ in cells:
+        driven[destination] = driven.get(destination, 0.0) + values[name]
     return {node: cell.sense_fixed + cell.sense_per_k * k for node, k in driven.items()}
 
 
@@ -333,29 +344,33 @@ def _cell_range(name, range_bit):
     return 0 if name in FIXED_RANGE else range_bit
 
 
-def node_voltages(freq, values, cell, range_bit):
-    """Differential node voltages for a unit source behind 1 kohm per side."""
+def admittance(freq, values, cell, range_bit, loads=None, load=(LOAD_CONDUCTANCE, LOAD_CAPACITANCE), wiring=None,
+               cells=CELLS, capacitors=CAPACITORS):
+    """Nodal admittance matrix of the differential network at each frequency, rows and columns in
+    the order of NODES, with the source's conductance on the input node; loads holds the wire
+    capacitance per side of each node (wire_loads(cell) by default), wiring an optional matrix of
+    wire capacitance between the nodes as well, and load the output's conductance and
+    capacitance per side.  cells and capacitors may leave out a part of the network that the
+    caller stamps itself."""
     index = {node: position for position, node in enumerate(NODES)}
     size = len(NODES)
     freq = np.asarray(freq, dtype=float)
     s = 2j * np.pi * freq
-    admittance = np.zeros((len(s), size, size), dtype=complex)
-    excitation = np.zeros((len(s), size), dtype=complex)
+    matrix = np.zeros((len(s), size, size), dtype=complex)
 
     def add(row, column, value):
-        admittance[:, index[row], index[column]] += value
+        matrix[:, index[row], index[column]] += value
 
     add("in", "in", SOURCE_CONDUCTANCE)
-    excitation[:, index["in"]] = SOURCE_CONDUCTANCE
 
-    for name, source, destination, sign in CELLS:
+    for name, source, destination, sign in cells:
         k = values[name]
         r = _cell_range(name, range_bit)
         add(destination, source, -sign * k * cell.transconductance(freq, r, k))
         add(destination, destination, k * (cell.gout[r] + s * cell.cout[r]))
         add(source, source, k * s * cell.cin[r])
 
-    for name, node, other in CAPACITORS:
+    for name, node, other in capacitors:
         branch = s * values[name] / (1 + s * values[name] * values.get(LEAD[name], 0.0))
         add(node, node, branch)
         if other is not None:
@@ -363,14 +378,23 @@ def node_voltages(freq, values, cell, range_bit):
             add(node, other, -branch)
             add(other, node, -branch)
 
-    for node, capacitance in wire_loads(cell).items():
+    for node, capacitance in (wire_loads(cell) if loads is None else loads).items():
         add(node, node, s * capacitance)
-    for node, capacitance in sense_loads(values, cell).items():
+    for node, capacitance in sense_loads(values, cell, cells).items():
         add(node, node, s * capacitance)
-    add("out", "out", LOAD_CONDUCTANCE + s * LOAD_CAPACITANCE)
+    add("out", "out", load[0] + s * load[1])
+    if wiring is not None:
+        matrix += s[:, None, None] * wiring
+    return matrix
 
-    solution = np.linalg.solve(admittance, excitation[..., None])[..., 0]
-    return {node: solution[:, index[node]] for node in NODES}
+
+def node_voltages(freq, values, cell, range_bit):
+    """Differential node voltages for a unit source behind 1 kohm per side."""
+    matrix = admittance(freq, values, cell, range_bit)
+    excitation = np.zeros(matrix.shape[:2], dtype=complex)
+    excitation[:, NODES.index("in")] = SOURCE_CONDUCTANCE
+    solution = np.linalg.solve(matrix, excitation[..., None])[..., 0]
+    return {node: solution[:, position] for position, node in enumerate(NODES)}
 
 
 def channel_response(freq, values, cell, range_bit):
