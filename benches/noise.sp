@@ -10,7 +10,22 @@ rsn sn inn 1k
 
 .control
 .include benches/trim_search.ctl
-noise v(outp,outn) vsp dec 20 1k $trim_fb
+
+* 20 points a decade, placed so that the last falls on fb itself and the first at or below 1 kHz;
+* a sweep from 1 kHz ends on the last point below fb and leaves out the steepest part of the band
+let band_points = ceil(20*log10(trim_fb/1e3))
+let band_start = trim_fb/10^(band_points/20)
+let band_stop = trim_fb*1.0001
+set band_start = "$&band_start"
+set band_stop = "$&band_stop"
+noise v(outp,outn) vsp dec 20 $band_start $band_stop
+setplot noise1
+let band_top = frequency[length(frequency) - 1]
+if abs(band_top/trim_fb - 1) > 1e-3
+  echo "error: the noise sweep ends at $&band_top Hz, not at the band edge"
+  quit 1
+end
+write noise.raw onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total * 1e6
 echo "noise_uv = $&noise_uv"

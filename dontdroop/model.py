@@ -429,6 +429,10 @@ def read_ports(path):
         if [f for f, _ in entries] != list(freq):
             raise ValueError(f"{path}: entry {names[row]}, {names[column]} has other frequencies")
         matrix[:, row, column] = [y for _, y in entries]
+    # a port whose name is missing from the netlist leaves its source on a node of its own
+    for position, name in enumerate(names):
+        if not np.all(np.abs(matrix[:, position, position]) > 0):
+            raise ValueError(f"{path}: port {name} draws no current, so it reaches no node of the equaliser")
     return Ports(freq=freq, matrix=matrix)
 
 

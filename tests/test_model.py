@@ -217,6 +217,7 @@ def test_read_ports_gives_back_a_capacitor_and_a_transconductance(tmp_path):
     freq = np.geomspace(1e4, 2e8, 30)
     matrix = np.zeros((len(freq), 4, 4), dtype=complex)
     matrix[:, 0, 0] = 2j * np.pi * freq * 100e-15
+    matrix[:, 1, 1] = matrix[:, 2, 2] = matrix[:, 3, 3] = 1e-6
     matrix[:, 2, 1] = -50e-6
     ports = model.read_ports(_write(tmp_path, "eq.log", _ports_text(freq, matrix)))
     at = ports.at(np.array([0.0, 3.3e6, 1e9]))
@@ -233,6 +234,11 @@ def test_read_ports_refuses_a_missing_or_garbled_entry(tmp_path):
     missing = "\n".join(line for line in text.splitlines() if "row out column in " not in line)
     with pytest.raises(ValueError, match="15 of the 16"):
         model.read_ports(_write(tmp_path, "missing.log", missing))
+    unconnected = np.ones((5, 4, 4), dtype=complex)
+    unconnected[:, 2, 2] = 0
+    open_port = _ports_text(freq, unconnected)
+    with pytest.raises(ValueError, match="port v2 draws no current"):
+        model.read_ports(_write(tmp_path, "open.log", open_port))
     garbled = text.replace("port row v1 column v2 mhz 0.01 re_us 1", "port row v1 column v2 mhz 0.01 re_us one", 1)
     with pytest.raises(ValueError, match="cannot read"):
         model.read_ports(_write(tmp_path, "garbled.log", garbled))
