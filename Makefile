@@ -34,6 +34,17 @@ design: cell sense scaling wiring
 signoff:
 	signoff run $(CONFIG)
 
+# datasheet plots from the spec folder of a run, by default the last signoff run
+# It needs matplotlib in the venv (.venv/bin/pip install matplotlib). PLOTS picks some of the
+# five, because only runs whose noise bench writes noise.raw give the noise plot.
+RUN ?= build/signoff/dontdroop/spec
+PLOTS ?= response flatness thd noise model
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) -m dontdroop.plots $(RUN) --out doc/plots --plots $(PLOTS)
+
 # corner crossings, outside CI
 # A run that fails is recorded and the others still run, so the target fails only at the end.
 CROSSING_CONFIG = crossings/crossings.toml
