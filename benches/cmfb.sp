@@ -79,6 +79,13 @@ foreach r 0 1
   let shift = v(cmcd) - v(cmcd)[6]
   let worst = 1000*vecmax(abs(shift))/abs($gain)
   echo "sense_error_range{$r}_mv = $&worst"
+  if $r = 0
+    set sense_worst = "$&worst"
+  else
+    if worst > $sense_worst
+      set sense_worst = "$&worst"
+    end
+  end
 
 * capacitance per side at 10 MHz, split into a part per unit k and a fixed part
   ac lin 1 10meg 10meg
@@ -89,5 +96,8 @@ foreach r 0 1
   echo "cin_ff_per_k_range{$r} = $&perk"
   echo "cin_ff_fixed_range{$r} = $&fixed"
 end
+
+* worse of the two ranges
+echo "sense_error_mv = $sense_worst"
 .endc
 .end
