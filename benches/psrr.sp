@@ -20,7 +20,19 @@ rsn sn inn 1k
 alterparam input_ac = 0
 alterparam supply_ac = 1
 reset
-ac dec 20 1k $trim_fb
+
+* 20 points a decade, the last on fb itself and the first at or below 1 kHz
+let band_points = ceil(20*log10(trim_fb/1e3))
+let band_start = trim_fb/10^(band_points/20)
+let band_stop = trim_fb*1.0001
+set band_start = "$&band_start"
+set band_stop = "$&band_stop"
+ac dec 20 $band_start $band_stop
+let band_top = frequency[length(frequency) - 1]
+if abs(band_top/trim_fb - 1) > 1e-3
+  echo "error: the ripple sweep ends at $&band_top Hz, not at the band edge"
+  quit 1
+end
 let ripple = v(outp) - v(outn)
 meas ac worst max vdb(ripple)
 let psrr = -worst
