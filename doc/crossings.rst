@@ -112,7 +112,7 @@ The run recorded in the results section meets the current margins and the channe
 
 - HD3 at 0.5 V peak is -40.87 dB (range 0) and -40.93 dB (range 1) at fast_cold_low_supply, and -41.56 and -41.59 dB at slow_mos_cold, against the cell budget of at most -42 dB. The channel's thd bench at the same two crossings reads -42.8 and -48.0 dB at fast_cold_low_supply (trim codes 0 and 1) and -44.7 and -49.4 dB at slow_mos_cold (code 6), against the specification's -40 dB, so the row that the budget serves is met there. The cell's HD3 is set by its pair and degeneration, and the larger folded-branch current did not move it.
 - The noise factor at slow_hot is 3.97 (range 0) and 3.89 (range 1), against the budget of at most 3.4, and lies between 3.89 and 4.38 at every crossing. The budget was set to hold the noise row at 160 µS per unit k. The noise row itself is judged by signoff run at the slow corner and 85 C, where the README records its figure.
-- At fast_cold_low_supply the channel's thd bench trims to code 0 in the 13.5 MS/s range, the end of the span, while slow_hot trims to 13 in both ranges. The span therefore has no code in hand for a faster chip at fast process, -20 C and 3.0 V, and the nominal code should move up by about one. The response bench was not run at that crossing, so its flatness and stopband there are not known.
+- At fast_cold_low_supply the channel's thd bench trims to code 0 in the 13.5 MS/s range, the end of the span, while slow_hot trims to 13 in both ranges. The span therefore has no code in hand for a faster chip at fast process, -20 C and 3.0 V. The response bench was not run at that crossing, so its flatness and stopband there are not known. At fast process and -20 C with 3.6 V the rows flatness_cold_fast and stopband_cold_fast of signoff/dontdroop.toml, run in CI, hold the response at code 0.
 
 The folded-branch margin is at least 1.17 and the pair margin at least 1.34 at every crossing (both at fast_cold_low_supply, code 3), and the channel trims at slow_hot to code 13 in both ranges with flatness 0.33 and 0.35 dB and stopband 37.0 and 37.7 dB. The bias and startup benches settle at every crossing. From the forced zero-current state the core settles within 0.10 to 0.15 µs with its current within 0.1% of the expected value, and after the supply ramp it has settled before the ramp ends (settle_ramp_us reads 0). The cmfb bench has no target at the crossings, and its figures are recorded in the table.
 

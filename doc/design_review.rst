@@ -41,7 +41,7 @@ The plan was reviewed before design work against the specification alone, by wor
      - The trim span was too narrow for the fast corner at 27 C and the slow corner at 85 C.
      - minor
      - Linear steps of 3.3% of nominal, span 0.785 to 1.28 with the nominal between codes 6 and 7.
-     - response bench trim_code at every corner, and at slow process and 85 C in ``make crossings`` (doc/crossings.rst); with the nominal between codes 6 and 7, slow process at 85 C trims to 13 but fast process at -20 C reaches code 0, so the span has no code in hand there (listed in signoff/pending as trim_span)
+     - response bench trim_code at every corner, and at slow process and 85 C in ``make crossings`` (doc/crossings.rst); with the nominal between codes 6 and 7, slow process at 85 C trims to 13 but fast process at -20 C reaches code 0, so the span has no code in hand there; the rows flatness_cold_fast and stopband_cold_fast hold the response at that end of the span
    * - R7
      - With the pole Q bounded at 1.0 the fit fell 0.06 dB short of the boost at fb.
      - minor
@@ -85,15 +85,25 @@ The plan was reviewed before design work against the specification alone, by wor
    * - F2
      - Noise at the slow corner and 85 C exceeds 250 uV at 170 uS with a noise factor of 4.
      - serious
-     - A noise factor of at most 3.4 and G near 160 uS. The cell reaches 3.9 to 4.3, so G is held at 155 uS per unit of k, which keeps the noise row within its limit.
+     - A noise factor of at most 3.4 and G near 160 uS. The cell reaches 3.9 to 4.3, and G is held at 155 uS per unit of k. That does not close the row, see F5.
      - the noise row at slow, 85 C; ``make crossings`` prints the cell's noise_factor at slow_hot, where it misses the 3.4 budget (doc/crossings.rst)
    * - F3
      - With F1's current, 16 mW allows G of at most 162 uS, where a noise factor of 4 gives 270 uV, so power, noise and margin did not close together.
      - serious
-     - One unit of k is 155 uS with 1.47 uA/uS, so power and noise close with a few percent each.
+     - One unit of k is 155 uS with 1.47 uA/uS. Power closes with 8% to spare, noise does not (F5).
      - the power row at tt and the noise row at slow, 85 C
    * - F4
      - The load compensation followed the range, so at 13.5 MS/s the dc gain was 0.947 and the input and n3 swung 5% above the output.
      - serious
      - A fixed load slice (xel, its range pin tied low) carries the 50 kohm per side at the same G in both ranges.
      - tests/test_design.py (test_the_load_slice_does_not_double_with_the_range and test_solve_keeps_the_output_termination_and_dc_gain_in_both_ranges); the job bench's node peaks
+   * - F5
+     - The noise bench swept 20 points a decade from 1 kHz and stopped on the last point below fb (0.91 fb), where the density rises fastest. It read 241.6 uV, while up to fb the noise is 261.4 uV at 13.5 MS/s, slow corner, 85 C.
+     - serious
+     - The noise and psrr benches place their sweeps so that the last point falls on fb, and stop if it does not. The noise row is unmet, and three attempts on the cell at equal power did not close it (doc/failures/noise-band-edge.rst).
+     - the noise row at slow, 85 C (listed in signoff/pending); the model's noise_uv figure, which integrates to fb, at every corner
+   * - M1
+     - The model built the drawn equaliser from the schematic cell and the extraction's wiring per net. Its band-edge gain read 0.23 dB below the transistors' at fast, 13.5 MS/s, because the drawn cells' excess phase differs from the schematic's.
+     - serious
+     - The model bench measures the drawn equaliser at the channel's trim code as a linear four-port and stamps it into the network, while the ladder stays built from cells (doc/failures/model-drawn-equaliser.rst).
+     - the model_agreement row at every corner in both ranges; tests/test_model.py checks that the four-port of a cell-built equaliser gives back the same channel
