@@ -132,6 +132,13 @@ def rates(fs_mhz):
     return fs, fs / post.FS_OVER_FB
 
 
+def corner_runs():
+    # each corner in each range, as the values.csv where text names it, with fs and fb
+    for corner in CORNERS:
+        for fs_mhz in RANGES_MHZ:
+            yield (corner, fs_mhz, f"{corner} fs_mhz={fs_mhz:g}", *rates(fs_mhz))
+
+
 def band_with_edge(freq, values, fb):
     inside = freq < fb
     edge = np.interp(np.log(fb), np.log(freq), values)
@@ -140,48 +147,41 @@ def band_with_edge(freq, values, fb):
 
 def response_curves(spec, values):
     curves = []
-    for corner in CORNERS:
-        for fs_mhz in RANGES_MHZ:
-            where = f"{corner} fs_mhz={fs_mhz:g}"
-            fs, fb = rates(fs_mhz)
-            folder = run_folder(spec, "response", corner, fs_mhz)
-            data = read_raw(folder, "response.raw")
-            figures = post.response_figures(data, fs, fb)
-            check_agrees("flatness", figures["flatness_db"], values, where)
-            check_agrees("stopband", figures["stopband_db"], values, where)
+    for corner, fs_mhz, where, fs, fb in corner_runs():
+        folder = run_folder(spec, "response", corner, fs_mhz)
+        data = read_raw(folder, "response.raw")
+        figures = post.response_figures(data, fs, fb)
+        check_agrees("flatness", figures["flatness_db"], values, where)
+        check_agrees("stopband", figures["stopband_db"], values, where)
 
-            freq = np.real(rawfile.vector(data, "frequency"))
-            equalised = response.differential(data, "v(outp)", "v(outn)") * response.dac_sinc(freq, fs)
-            gain = 20 * np.log10(np.abs(equalised))
-            curves.append({"folder": folder, "corner": corner, "fs_mhz": fs_mhz, "fb": fb, "freq": freq,
-                           "gain_db": gain - gain[0], "flatness_db": figures["flatness_db"],
-                           "code": int(recorded(values, "trim_code", where))})
+        freq = np.real(rawfile.vector(data, "frequency"))
+        equalised = response.differential(data, "v(outp)", "v(outn)") * response.dac_sinc(freq, fs)
+        gain = 20 * np.log10(np.abs(equalised))
+        curves.append({"folder": folder, "corner": corner, "fs_mhz": fs_mhz, "fb": fb, "freq": freq,
+                       "gain_db": gain - gain[0], "flatness_db": figures["flatness_db"],
+                       "code": int(recorded(values, "trim_code", where))})
     return curves
 
 
 def model_curves(spec, values):
     """Model against transistors from the model bench's model_response.csv of each run."""
     curves = []
-    for corner in CORNERS:
-        for fs_mhz in RANGES_MHZ:
-            where = f"{corner} fs_mhz={fs_mhz:g}"
-            fs, fb = rates(fs_mhz)
-            folder = run_folder(spec, "model", corner, fs_mhz)
-            path = folder / "model_response.csv"
-            try:
-                with path.open(newline="") as handle:
-                    rows = [[float(row[name]) for name in ("frequency_hz", "model_db", "transistors_db")]
-                            for row in csv.DictReader(handle)]
-            except (OSError, KeyError, ValueError, TypeError) as error:
-                raise PlotError(f"{path}: cannot read ({error})") from None
-            if len(rows) < 10:
-                raise PlotError(f"{path}: too few rows")
-            table = np.array(rows)
-            error_db = np.interp(np.log(fb), np.log(table[:, 0]), table[:, 1] - table[:, 2])
-            check_agrees("model_agreement", error_db, values, where)
-            curves.append({"corner": corner, "fs_mhz": fs_mhz, "fb": fb, "freq": table[:, 0],
-                           "error_db": table[:, 1] - table[:, 2], "edge_db": error_db,
-                           "code": int(recorded(values, "trim_code", where))})
+    for corner, fs_mhz, where, fs, fb in corner_runs():
+        path = run_folder(spec, "model", corner, fs_mhz) / "model_response.csv"
+        try:
+            with path.open(newline="") as handle:
+                rows = [[float(row[name]) for name in ("frequency_hz", "model_db", "transistors_db")]
+                        for row in csv.DictReader(handle)]
+        except (OSError, KeyError, ValueError, TypeError) as error:
+            raise PlotError(f"{path}: cannot read ({error})") from None
+        if len(rows) < 10:
+            raise PlotError(f"{path}: too few rows")
+        table = np.array(rows)
+        error_db = np.interp(np.log(fb), np.log(table[:, 0]), table[:, 1] - table[:, 2])
+        check_agrees("model_agreement", error_db, values, where)
+        curves.append({"corner": corner, "fs_mhz": fs_mhz, "fb": fb, "freq": table[:, 0],
+                       "error_db": table[:, 1] - table[:, 2], "edge_db": error_db,
+                       "code": int(recorded(values, "trim_code", where))})
     return curves
 
 
