@@ -16,7 +16,7 @@ The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells,
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 320ff81 in a clean clone (`signoff run signoff/dontdroop.toml` and `signoff run signoff/equaliser.toml`), with each bench finding its own trim code. The ladder and bias are schematic with estimated wire loads; the equaliser is its extracted layout (capacitance only) in every channel bench. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The dontdroop run ends SIGNOFF OPEN: every row is met except noise, which misses its limit and stands in signoff/pending as out of reach with its best figure and three recorded attempts, and the stretch row sfdr_model, which is printed and gates nothing. The equaliser's own run ends SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with their sources and the application notes.
+Every figure below comes from one `.ci/run` of commit 320ff81 in a clean clone (`signoff run signoff/dontdroop.toml` and `signoff run signoff/equaliser.toml`), with each bench finding its own trim code. A clean-clone run of commit a23e208, which changed only docs, the plot script and its tests, printed the same figures. The ladder and bias are schematic with estimated wire loads; the equaliser is its extracted layout (capacitance only) in every channel bench. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The dontdroop run ends SIGNOFF OPEN: every row is met except noise, which misses its limit and stands in signoff/pending as out of reach with its best figure and three recorded attempts, and the stretch row sfdr_model, which is printed and gates nothing. The equaliser's own run ends SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with their sources and the application notes.
 
 | row | limit | tt 13.5 / 27 | slow 13.5 / 27 | fast 13.5 / 27 |
 |---|---|---|---|---|
