@@ -16,34 +16,10 @@ foreach r 0 1
   set celsius = $&x
 
   * g, input capacitance and excess phase at 10 MHz
-  ac lin 3 100k 10meg
-  let g = 2*real(i(vop)[0])
-  if g <= 0
-    echo "error: no transconductance in range $r"
-    quit 1
-  end
-  let gus = g*1e6
-  let cin = -imag(i(vinp)[1])/(2*$pi*5.05e6*0.5)*1e15
-  let ph = -cph(i(vop)[2])
-  let fp = 10/tan(ph)
-  echo "g_us_range$r = $&gus"
-  echo "cin_ff_range$r = $&cin"
-  echo "pole_mhz_range$r = $&fp"
+  .include benches/cell_g.ctl
 
-  * output conductance and capacitance per side, outputs driven differentially
-  alter vinp ac = 0
-  alter vinn ac = 0
-  alter vop ac = 0.5
-  alter von ac = -0.5
-  ac lin 3 100k 10meg
-  let gout = -real(i(vop)[0])/0.5*1e6
-  let cout = -imag(i(vop)[2])/(2*$pi*10e6*0.5)*1e15
-  echo "gout_us_range$r = $&gout"
-  echo "cout_ff_range$r = $&cout"
-  alter vinp ac = 0.5
-  alter vinn ac = -0.5
-  alter vop ac = 0
-  alter von ac = 0
+  * output conductance and capacitance per side
+  .include benches/cell_gout.ctl
 
   * density of the differential output current i(vop) - i(von), inputs shorted to vcm
   * KLU breaks .noise, so the deck keeps the default sparse solver

@@ -154,6 +154,15 @@ def read_lines(path):
         raise ValueError(f"cannot read {path}: {error}") from error
 
 
+def spice_number(text, line, path):
+    """A SPICE number with an optional scale letter, as a netlist or .param line writes it."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
+    if match is None:
+        raise ValueError(f"{path}: cannot read '{line}'")
+    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2]]
+    return float(match[1]) * scale
+
+
 def subcircuit(lines, name, path):
     """The lines of one subcircuit's body in a netlist."""
     starts = [number for number, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
@@ -179,17 +188,15 @@ def wire_loads(cell):
 def read_wiring(path):
     """Capacitance per side on the equaliser's signal nets in its extracted netlist, each capacitor
     counted in full on every net that it touches, and each node the mean of its two sides."""
-    units = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
     totals = {net: 0.0 for net in (*EXTRACTED_NODES, *CONTROL_NETS)}
     lines = subcircuit(read_lines(path), "equaliser", path)
     for line in lines:
         if not line[:1] in ("C", "c"):
             continue
         words = line.split()
-        match = re.fullmatch(r"([-+\d.e]+)([afp]?)", words[3].lower()) if len(words) >= 4 else None
-        if match is None:
+        if len(words) < 4:
             raise ValueError(f"{path}: cannot read '{line}'")
-        value = float(match[1]) * units.get(match[2], 1.0)
+        value = spice_number(words[3], line, path)
         for net in words[1:3]:
             if net in totals:
                 totals[net] += value

@@ -7,7 +7,6 @@ output noise, and the thermal noise of every resistive branch.
 """
 
 import math
-import re
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -347,14 +346,6 @@ def read_temperature(path):
     return figures["noise_temp_c_range0"] + 273.15
 
 
-def _number(line, path, text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.lower())
-    if match is None:
-        raise ValueError(f"{path}: cannot read '{line}'")
-    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2]]
-    return float(match[1]) * scale
-
-
 def read_values(path):
     """Element values from the design's .param lines, plain numbers only."""
     values = {}
@@ -365,7 +356,7 @@ def read_values(path):
             name, equals, text = word.partition("=")
             if not equals:
                 raise ValueError(f"{path}: cannot read '{line}'")
-            values[name] = _number(line, path, text)
+            values[name] = design.spice_number(text, line, path)
     if not all(name in values for name, *_ in design.CELLS):
         raise ValueError(f"{path}: not every cell's k is given")
     return values
@@ -459,7 +450,7 @@ def read_wiring(netlist, parts=("ladder", "equaliser")):
                 continue
             if len(words) < 4:
                 raise ValueError(f"{netlist}: cannot read '{line}'")
-            capacitance = _number(line, netlist, words[3])
+            capacitance = design.spice_number(words[3], line, netlist)
             ends = [signal.get(net) for net in words[1:3]]
             found.update(net for net in words[1:3] if net in signal)
             for end, other in (ends, ends[::-1]):

@@ -83,9 +83,9 @@ def figure(path, name):
     return figures[name]
 
 
-def transistor_gain_db(raw_path, freq):
-    """The channel's gain from its response run at freq against REFERENCE_HZ, with the frequency
-    grid of the run."""
+def transistor_response(raw_path, freq):
+    """The channel's differential response from its response run, with the run's frequency grid,
+    which must reach from REFERENCE_HZ to freq."""
     data = rawfile.read(raw_path)
     grid = np.real(rawfile.vector(data, "frequency"))
     h = response.differential(data, "v(outp)", "v(outn)")
@@ -106,7 +106,7 @@ def main():
     # transistors: the channel after its trim search
     run_deck("channel", "benches/response.sp", folder, header, netlist)
     code = int(figure(folder / "channel.log", "trim_code"))
-    grid, transistor = transistor_gain_db(folder / "response.raw", fb)
+    grid, transistor = transistor_response(folder / "response.raw", fb)
 
     # block benches at the same code
     at_code = f"code={code} rng={range_bit}"

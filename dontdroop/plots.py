@@ -275,6 +275,16 @@ def save(figure, path):
     pyplot.close(figure)
 
 
+def finish(figure, axes, path, xlim, ylim, xlabel, ylabel, **legend):
+    """Limits, axis labels and legend in the datasheet's sizes, then the file."""
+    axes.set_xlim(*xlim)
+    axes.set_ylim(*ylim)
+    axes.set_xlabel(xlabel, fontsize=9)
+    axes.set_ylabel(ylabel, fontsize=9)
+    axes.legend(fontsize=7, **legend)
+    save(figure, path)
+
+
 def plot_response(curves, limits, source, path):
     figure, axes = new_figure("Equalised response with the DAC sinc, after trim",
                               source_line("response", source, curves, "response.raw"))
@@ -286,12 +296,9 @@ def plot_response(curves, limits, source, path):
     stopband = limits["stopband"]["min"]
     axes.plot([2.5, 3.0], [-stopband, -stopband], color="tab:green", linewidth=2.5,
               label=f"stopband limit, -{stopband:g} dB (sinc excluded)")
-    axes.set_xlim(0, 3)
-    axes.set_ylim(-80, 6)
-    axes.set_xlabel("frequency / band edge fb", fontsize=9)
-    axes.set_ylabel("gain against 100 kHz (dB)", fontsize=9)
-    axes.legend(fontsize=7, loc="lower left")
-    save(figure, path)
+    finish(figure, axes, path, (0, 3), (-80, 6),
+           "frequency / band edge fb", "gain against 100 kHz (dB)",
+           loc="lower left")
 
 
 def plot_flatness(curves, limits, source, path):
@@ -307,12 +314,9 @@ def plot_flatness(curves, limits, source, path):
     for level in (-window, window):
         axes.axhline(level, color="tab:green", linewidth=1.5)
     axes.text(0.02, window + 0.04, f"±{window:g} dB window", fontsize=7, color="tab:green")
-    axes.set_xlim(0, 1)
-    axes.set_ylim(-1.0, 1.0)
-    axes.set_xlabel("frequency / band edge fb", fontsize=9)
-    axes.set_ylabel("gain about the mid-value (dB)", fontsize=9)
-    axes.legend(fontsize=7, loc="lower left", ncol=2)
-    save(figure, path)
+    finish(figure, axes, path, (0, 1), (-1.0, 1.0),
+           "frequency / band edge fb", "gain about the mid-value (dB)",
+           loc="lower left", ncol=2)
 
 
 def plot_thd(records, source, path):
@@ -323,12 +327,9 @@ def plot_thd(records, source, path):
         label = f"{record['fs_mhz']:g} MS/s: THD {record['thd_db']:.1f} dB"
         axes.vlines(record["freq"] / 1e6 + offset, floor, record["level_dbc"], color=RANGE_COLOURS[record["fs_mhz"]],
                     linewidth=1.5, label=label)
-    axes.set_xlim(0, THD_TOP_HZ / 1e6 + 0.3)
-    axes.set_ylim(floor, 5)
-    axes.set_xlabel("frequency (MHz), bins of 1/3 MHz", fontsize=9)
-    axes.set_ylabel("level against the 1 MHz tone (dBc)", fontsize=9)
-    axes.legend(fontsize=7, loc="upper right")
-    save(figure, path)
+    finish(figure, axes, path, (0, THD_TOP_HZ / 1e6 + 0.3), (floor, 5),
+           "frequency (MHz), bins of 1/3 MHz", "level against the 1 MHz tone (dBc)",
+           loc="upper right")
 
 
 def plot_noise(curves, limits, source, path):
@@ -341,12 +342,9 @@ def plot_noise(curves, limits, source, path):
                     label=label)
     for curve in curves:
         axes.axvline(curve["fb"] / 1e6, color=RANGE_COLOURS[curve["fs_mhz"]], linestyle=":", linewidth=1)
-    axes.set_xlim(1e-3, 12)
-    axes.set_ylim(30, 2000)
-    axes.set_xlabel("frequency (MHz)", fontsize=9)
-    axes.set_ylabel("output noise (nV/√Hz)", fontsize=9)
-    axes.legend(fontsize=7, loc="upper right", title=f"limit {limits['noise']['max']:g} µV rms", title_fontsize=7)
-    save(figure, path)
+    finish(figure, axes, path, (1e-3, 12), (30, 2000),
+           "frequency (MHz)", "output noise (nV/√Hz)",
+           loc="upper right", title=f"limit {limits['noise']['max']:g} µV rms", title_fontsize=7)
 
 
 def plot_model(curves, limits, source, path):
@@ -360,12 +358,9 @@ def plot_model(curves, limits, source, path):
     for level in (-bound, bound):
         axes.axhline(level, color="tab:green", linewidth=1.5)
     axes.axvline(1.0, color="0.5", linewidth=0.8, linestyle=":")
-    axes.set_xlim(0, 1.5)
-    axes.set_ylim(-0.5, 0.5)
-    axes.set_xlabel("frequency / band edge fb", fontsize=9)
-    axes.set_ylabel("model less transistors (dB)", fontsize=9)
-    axes.legend(fontsize=7, loc="lower left", ncol=2)
-    save(figure, path)
+    finish(figure, axes, path, (0, 1.5), (-0.5, 0.5),
+           "frequency / band edge fb", "model less transistors (dB)",
+           loc="lower left", ncol=2)
 
 
 def main(argv=None):
