@@ -90,7 +90,7 @@ Every row is held at three corners: tt (tt process, 3.3 V, 27 C), slow (ss proce
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` of commit 320ff81 in a clean clone (``signoff run signoff/dontdroop.toml`` and ``signoff run signoff/equaliser.toml``), kept with its raw files as the run's spec folder. A clean-clone run of commit a23e208, which changed only docs, the plot script and its tests, printed the same figures. The channel benches simulate the ladder and bias as schematic with estimated wire loads, and the extracted equaliser (capacitance only). The stability bench simulates each CMFB loop from the cells with the drawn equaliser's wiring taken from its extraction, the startup bench the bias schematic, the trim and cmfb rows one cell or one CMFB on its own (schematic), and the equaliser_boost row the extracted equaliser in the channel. The model rows come from the Python model, whose parameters the model bench measures at the same corner (see Model). Each bench finds its own trim code, given in parentheses where it differs from the response bench's. Figures are given as 13.5 MS/s / 27 MS/s.
+Every figure below comes from one ``.ci/run`` of commit 320ff81 in a clean clone (``signoff run signoff/dontdroop.toml`` and ``signoff run signoff/equaliser.toml``), kept with its raw files as the run's spec folder. Clean-clone runs of commit a23e208, which changed only docs, the plot script and its tests, and of 0ccf537, which moved the cell's small-signal measurements into shared bench includes, printed the same figures to the digit. The channel benches simulate the ladder and bias as schematic with estimated wire loads, and the extracted equaliser (capacitance only). The stability bench simulates each CMFB loop from the cells with the drawn equaliser's wiring taken from its extraction, the startup bench the bias schematic, the trim and cmfb rows one cell or one CMFB on its own (schematic), and the equaliser_boost row the extracted equaliser in the channel. The model rows come from the Python model, whose parameters the model bench measures at the same corner (see Model). Each bench finds its own trim code, given in parentheses where it differs from the response bench's. Figures are given as 13.5 MS/s / 27 MS/s.
 
 The dontdroop run ends SIGNOFF OPEN: every row is met except noise, which is listed in signoff/pending as out of reach, and the stretch row sfdr_model, which gates nothing. The equaliser's own run ends SIGNOFF PASS.
 

@@ -23,9 +23,9 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
      - 3 min for the transient alone
      - file times of the bench's run folder under ``signoff sim signoff/dontdroop.toml thd --corner tt``, with three other benches running
    * - whole CI run
-     - 35 min 9 s (253 min of CPU) for the tree with the model bench, the cold-fast rows and the planted faults (commit a23e208, nothing else running), and 41 min 30 s (295 min of CPU) for the same circuits at commit 320ff81, the first run after the machine started; before them, 31 min 44 s (228 min of CPU) for the tree with the drawn equaliser extracted in every channel bench, of which the dontdroop sign-off took 28 min and the equaliser's own 3 min; 34 min 56 s with ``make crossings`` beside it; the schematic-only tree took 13 to 14 min
+     - 35 min 9 s (253 min of CPU) and 37 min 4 s (266 min of CPU) for the tree with the model bench, the cold-fast rows and the planted faults (commits a23e208 and 0ccf537, nothing else running), and 41 min 30 s (295 min of CPU) for the same circuits at commit 320ff81, the first run after the machine started; before them, 31 min 44 s (228 min of CPU) for the tree with the drawn equaliser extracted in every channel bench, of which the dontdroop sign-off took 28 min and the equaliser's own 3 min; 34 min 56 s with ``make crossings`` beside it; the schematic-only tree took 13 to 14 min
      - 30 min
-     - ``/usr/bin/time bash .ci/run`` on clean clones of commits a23e208, 320ff81, 1ec033c (nothing else running) and of a669d5d (``make crossings`` on two cores beside it for the first 33 minutes), with HOME set to an empty folder; both printed the same figures, and each dontdroop run ended SIGNOFF OPEN and each equaliser run SIGNOFF PASS
+     - ``/usr/bin/time bash .ci/run`` on clean clones of commits 0ccf537, a23e208, 320ff81, 1ec033c (nothing else running) and of a669d5d (``make crossings`` on two cores beside it for the first 33 minutes), with HOME set to an empty folder; both printed the same figures, and each dontdroop run ended SIGNOFF OPEN and each equaliser run SIGNOFF PASS
 
 With the equaliser drawn, every channel bench simulates its extraction, about 15,000 capacitors and 800 devices. One response run at tt (trim search and final AC) took 218 s with the default solver and 147 s with ``.options klu``, run side by side on copies of the same deck, with the same trim gains to four digits. The channel benches therefore select KLU, except the noise bench, because KLU breaks ``.noise``.
 

@@ -16,27 +16,27 @@ The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells,
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 320ff81 in a clean clone (`signoff run signoff/dontdroop.toml` and `signoff run signoff/equaliser.toml`), with each bench finding its own trim code. A clean-clone run of commit a23e208, which changed only docs, the plot script and its tests, printed the same figures. The ladder and bias are schematic with estimated wire loads; the equaliser is its extracted layout (capacitance only) in every channel bench. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The dontdroop run ends SIGNOFF OPEN: every row is met except noise, which misses its limit and stands in signoff/pending as out of reach with its best figure and three recorded attempts, and the stretch row sfdr_model, which is printed and gates nothing. The equaliser's own run ends SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with their sources and the application notes.
+Every figure below comes from one `.ci/run` of commit 320ff81 in a clean clone (`signoff run signoff/dontdroop.toml` and `signoff run signoff/equaliser.toml`), with each bench finding its own trim code. Clean-clone runs of commit a23e208, which changed only docs, the plot script and its tests, and of 0ccf537, which moved the cell's small-signal measurements into shared bench includes, printed the same figures to the digit. The ladder and bias are schematic with estimated wire loads; the equaliser is its extracted layout (capacitance only) in every channel bench. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The dontdroop run ends SIGNOFF OPEN: every row is met except noise, which misses its limit and stands in signoff/pending as out of reach with its best figure and three recorded attempts, and the stretch row sfdr_model, which is printed and gates nothing. The equaliser's own run ends SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with their sources and the application notes.
 
-| row | limit | tt 13.5 / 27 | slow 13.5 / 27 | fast 13.5 / 27 |
-|---|---|---|---|---|
-| trim code (response) | | 6 / 6 | 12 / 12 | 1 / 1 |
-| flatness with the DAC sinc | ±0.6 dB | 0.252 / 0.263 dB | 0.266 / 0.432 dB | 0.317 / 0.208 dB |
-| stopband, 2.5 fb to 100 MHz | 30 dB min | 34.9 / 34.3 dB | 35.4 / 34.4 dB | 34.0 / 33.8 dB |
-| job: band-edge tone against low tone | ±0.6 dB | 0.181 / 0.033 dB | 0.117 / 0.107 dB (code 13) | 0.363 / 0.168 dB |
-| THD, 1 Vpp out, 1 MHz | -40 dB max | -47.6 / -52.4 dB | -45.6 / -50.1 dB | -49.9 / -54.7 dB |
-| PSRR, DC to fb, worst of 16 mismatch samples | 40 dB min | 51.32 / 41.17 dB | | |
-| noise, 1 kHz to fb, slow corner at 85 C | 250 µV max | | **261.43 / 258.21 µV (code 13), not met** | |
-| power, 27 MS/s | 16 mW max | 14.74 mW | | |
-| CMFB phase margin, worst of six loops | 45 deg min | 57.1 / 49.6 deg | 59.8 / 50.5 deg | 54.1 / 49.1 deg |
-| bias start-up after the ramp's end, and from zero current | 20 µs max | 0 and 0.12 µs | 0 and 0.14 µs | 0 and 0.14 µs |
-| model_agreement: model less transistors at fb | ±0.2 dB | -0.025 / -0.041 dB | -0.015 / -0.032 dB | -0.047 / -0.060 dB |
-| sfdr_model (stretch), model, 1 Vpp DAC staircase | 55 dB min | 47.9 / 53.3 dB | 46.3 / 51.7 dB | 49.8 / 55.3 dB |
-| equaliser_boost, gain at fb against fb/10 (signoff/equaliser.toml) | 2.22 to 2.82 dB | 2.55 / 2.38 dB | 2.43 / 2.24 dB | 2.71 / 2.39 dB |
+| row | limit | tt 13.5 / 27 | slow 13.5 / 27 | fast 13.5 / 27 | source |
+|---|---|---|---|---|---|
+| trim code (response) | | 6 / 6 | 12 / 12 | 1 / 1 | schematic, equaliser extracted |
+| flatness with the DAC sinc | ±0.6 dB | 0.252 / 0.263 dB | 0.266 / 0.432 dB | 0.317 / 0.208 dB | schematic, equaliser extracted |
+| stopband, 2.5 fb to 100 MHz | 30 dB min | 34.9 / 34.3 dB | 35.4 / 34.4 dB | 34.0 / 33.8 dB | schematic, equaliser extracted |
+| job: band-edge tone against low tone | ±0.6 dB | 0.181 / 0.033 dB | 0.117 / 0.107 dB (code 13) | 0.363 / 0.168 dB | schematic, equaliser extracted |
+| THD, 1 Vpp out, 1 MHz | -40 dB max | -47.6 / -52.4 dB | -45.6 / -50.1 dB | -49.9 / -54.7 dB | schematic, equaliser extracted |
+| PSRR, DC to fb, worst of 16 mismatch samples | 40 dB min | 51.32 / 41.17 dB | | | schematic, equaliser extracted |
+| noise, 1 kHz to fb, slow corner at 85 C | 250 µV max | | **261.43 / 258.21 µV (code 13), not met** | | schematic, equaliser extracted |
+| power, 27 MS/s | 16 mW max | 14.74 mW | | | schematic, equaliser extracted |
+| CMFB phase margin, worst of six loops | 45 deg min | 57.1 / 49.6 deg | 59.8 / 50.5 deg | 54.1 / 49.1 deg | schematic cells, the equaliser's extracted wiring on its loops |
+| bias start-up after the ramp's end, and from zero current | 20 µs max | 0 and 0.12 µs | 0 and 0.14 µs | 0 and 0.14 µs | schematic (bias) |
+| model_agreement: model less transistors at fb | ±0.2 dB | -0.025 / -0.041 dB | -0.015 / -0.032 dB | -0.047 / -0.060 dB | model against the schematic channel with the equaliser extracted |
+| sfdr_model (stretch), model, 1 Vpp DAC staircase | 55 dB min | 47.9 / 53.3 dB | 46.3 / 51.7 dB | 49.8 / 55.3 dB | model |
+| equaliser_boost, gain at fb against fb/10 (signoff/equaliser.toml) | 2.22 to 2.82 dB | 2.55 / 2.38 dB | 2.43 / 2.24 dB | 2.71 / 2.39 dB | extracted equaliser in the schematic channel |
 
 The noise bench integrates the output noise density from 1 kHz up to fb itself. Before commit 5f50307 its sweep stopped at 0.91 fb and read 241.6 / 237.9 µV, which seemed to meet the row; the model, which integrates to fb, pointed at the gap. Three changes to the cell lowered the noise by 5 to 6% on the schematic equaliser, but each took the slow corner at 85 C to the last trim code and cost power or the cell's HD3, so none is kept (doc/failures/noise-band-edge.rst).
 
-Rows of the project's own, in the same run: at fast process and -20 C, where the trim search ends at code 0 in both ranges, THD is -44.6 / -49.2 dB, flatness 0.234 / 0.550 dB and stopband 34.0 / 33.2 dB. The bias core started from a forced zero-current state at static supply settles in 0.14 µs at worst to 1.00 of its expected current, and a range change settles in 0.76, 0.83 and 0.71 µs at tt, slow and fast (20 µs max). One cell's G steps by 2.57 to 4.16% between adjacent trim codes at the three corners (2 to 4.5%), and the CMFB's sense of a 0.3 V differential swing per side moves the output common mode by 1.25 to 1.95 mV (10 mV max). On its own the drawn equaliser passes DRC and LVS (373,750 µm²).
+Rows of the project's own, in the same run: at fast process and -20 C, where the trim search ends at code 0 in both ranges, THD is -44.6 / -49.2 dB, flatness 0.234 / 0.550 dB and stopband 34.0 / 33.2 dB. The bias core started from a forced zero-current state at static supply settles in 0.14 µs at worst to 1.00 of its expected current, and a range change settles in 0.76, 0.83 and 0.71 µs at tt, slow and fast (20 µs max). One cell's G steps by 2.57 to 4.16% between adjacent trim codes at the three corners (2 to 4.5%), and the CMFB's sense of a 0.3 V differential swing per side moves the output common mode by 1.25 to 1.95 mV (10 mV max), each on one schematic block. All these are schematic, with the equaliser extracted where the channel is simulated. On its own the drawn equaliser passes DRC and LVS (373,750 µm²).
 
 The margins are thinnest for PSRR at 27 MS/s (1.2 dB, set by the drawn equaliser's uneven coupling of its differential nets to the supply and bias lines), for the equaliser's boost at slow (0.02 dB) and for the flatness at fast process, -20 C and 27 MS/s (0.05 dB), where the trim search has reached the bottom of the span (doc/crossings.rst).
 
