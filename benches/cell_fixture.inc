@@ -1,7 +1,8 @@
 * one transconductor of size kc with its own bias block, at trim code and range rng;
 * inputs and outputs sit at the bias block's vcm, as in the channel, and the outputs are
-* held there by zero-volt sources, so i(vop) and i(von) are the short-circuit output currents
-.param code=6 rng=0 kc=1 vofs=0 amp=0.25 supply_ac=0
+* held there by sources, zero volt unless vout moves them apart, so i(vop) and i(von) are the
+* short-circuit output currents
+.param code=6 rng=0 kc=1 vofs=0 amp=0.25 supply_ac=0 vout=0
 
 vddc vddc 0 dc {vdd} ac {supply_ac}
 vddb vddb 0 dc {vdd} ac {supply_ac}
@@ -28,8 +29,8 @@ rcm cmcs cmc 10k
 ccm cmc 0 1p
 
 ecm cm 0 vcm 0 1
-vop outp cm 0
-von outn cm 0
+vop outp cm {vout}
+von outn cm {-vout}
 vinp inp cm dc {vofs/2} ac 0.5 sin(0 {amp} 1meg)
 vinn inn cm dc {-vofs/2} ac -0.5 sin(0 {-amp} 1meg)
 

@@ -3,6 +3,10 @@
 
 .options method=gear reltol=1e-4
 
+* capacitance reference for the channel's trim code
+vcref cref 0 dc 0 ac 1
+xcref cref 0 cap_cmim w=20u l=20u
+
 .control
 set pi = 3.14159265358979
 
@@ -128,6 +132,8 @@ foreach r 0 1
   * hd3 at 0.5 V peak differential
   .include benches/hd3.ctl
   echo "hd3_db_range$r = $&hd3"
+
+  .include benches/cell_headroom.ctl
 end
 .endc
 .end

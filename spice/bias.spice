@@ -3,7 +3,7 @@
 * core resistor: the degeneration network at twice its conductance (widths doubled), so
 * gm*Rs/2 of every cell holds over the trim range
 .param rdeg=12.4k rsheet=260
-.param wbf=4u lbf='rdeg/0.785/rsheet*(2u+6n)'
+.param wbf=4u lbf='rdeg/0.752/rsheet*(2u+6n)'
 .param wbb=1u
 .param lbb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)'
 .param lbb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)'
@@ -13,7 +13,7 @@
 * unit sink as in the transconductor: 15 uA, nmos 4u/2u over 10 kohm and an on switch
 .param lunit='10k/rsheet*(1u+6n)'
 
-* constant-gm core, 15 uA at nominal, between codes 6 and 7
+* constant-gm core, 15 uA at nominal, between codes 7 and 8
 .param wcore=8u
 xn1 n1 n1 vss vss sg13_hv_nmos w={wcore} l=1u ng=2
 xn2 p1 n1 r1 vss sg13_hv_nmos w={4*wcore} l=1u ng=8
@@ -46,17 +46,22 @@ xs3 d3 tail e3 vss sg13_hv_nmos w=4u l=2u
 xr3 e3 f3 vss rppd w=1u l={lunit} b=0
 xw3 f3 vdd vss vss sg13_hv_nmos w=4u l=0.5u
 
-* ncas: diode over a resistor
+* ncas: diode over a resistor; 40 kohm holds the folded sinks 50 mV above saturation at fast
+* process and 3.0 V, where the diode's gate voltage is lowest
 xp4 ncas p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
 xn4 ncas ncas d4 vss sg13_hv_nmos w=2u l=1u
-xr4 d4 vss vss rppd w=1u l={25k/rsheet*(1u+6n)} b=0
+xr4 d4 vss vss rppd w=1u l={40k/rsheet*(1u+6n)} b=0
 
-* pcas: pmos diode under a resistor, pulled by a unit sink
-xr5 vdd d5 vss rppd w=1u l={28k/rsheet*(1u+6n)} b=0
-xp5 pcas pcas d5 vdd sg13_hv_pmos w=2u l=1u
-xs5 pcas tail e5 vss sg13_hv_nmos w=4u l=2u
-xr5e e5 f5 vss rppd w=1u l={lunit} b=0
-xw5 f5 vdd vss vss sg13_hv_nmos w=4u l=0.5u
+* pcas: replica of the pmos cascode at its current density (quarter unit, 10.8u/0.5u against
+* 96u/0.5u at 2.2 units), whose source sits at the tap x5; every cascode source then sits near x5
+* whatever the process and temperature. x5 is 0.777 of the supply on a divider of the same rppd
+* as vcm, so it lies above vcm by the output peak and the cascode's saturation voltage
+xr5a vdd x5 vss rppd w=1u l={24.5k/rsheet*(1u+6n)} b=0
+xr5b x5 vss vss rppd w=1u l={85.5k/rsheet*(1u+6n)} b=0
+xp5 pcas pcas x5 vdd sg13_hv_pmos w=10.8u l=0.5u ng=2
+xs5 pcas tail e5 vss sg13_hv_nmos w=1u l=2u
+xr5e e5 f5 vss rppd w=0.5u l={40k/rsheet*(0.5u+6n)} b=0
+xw5 f5 vdd vss vss sg13_hv_nmos w=1u l=0.5u
 
 * bias line: one unit sink as a diode in both ranges, since the cmfb replica has no range switch
 xp6 bias p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2

@@ -4,12 +4,12 @@
 * pair: moderate inversion, about 45 uA and 350 uS per device at k = 1
 .param wpair=32u lpair=1u
 
-* degeneration at nominal, between codes 6 and 7: 14.3 kohm between sources, gm*Rs/2 = 2.5
-* fixed part 0.785 of the nominal conductance, branches 0.033 per step; each branch is
+* degeneration at nominal, between codes 7 and 8: 14.3 kohm between sources, gm*Rs/2 = 2.5
+* fixed part 0.752 of the nominal conductance, branches 0.033 per step; each branch is
 * split around its switch, so the switch sits at the source common mode
 .param rdeg=12.4k rsheet=260
 .param sk='max(k,1)' lk='max(1/k,1)'
-.param wdf='2u*sk' ldf='rdeg/0.785/rsheet*(2u+6n)*lk'
+.param wdf='2u*sk' ldf='rdeg/0.752/rsheet*(2u+6n)*lk'
 .param wdb='0.5u*sk'
 .param ldb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)*lk'
 .param ldb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)*lk'
@@ -26,12 +26,15 @@
 .param wrs3='1u*max(ntail*k,1)' lrs3='runit/rsheet*(1u+6n)*max(ntail*k,1)/(ntail*k)'
 .param wrs2='1u*max(nfold*k,1)' lrs2='runit/rsheet*(1u+6n)*max(nfold*k,1)/(nfold*k)'
 
-* unit top source: 15 uA, pmos 8u/2u under 13.3 kohm (0.2 V)
-.param wtop=8u ltop=2u rtop=13.3k
+* unit top source: 15 uA, pmos 16u/1u under 18 kohm (0.27 V); the short wide device keeps its
+* saturation voltage near 0.27 V at slow and 85 C with the gate area, and so the cmc load, of 8u/2u
+.param wtop=16u ltop=1u rtop=18k
 .param wrp5='1u*max(ntop*k,1)' lrp5='rtop/rsheet*(1u+6n)*max(ntop*k,1)/(ntop*k)'
 
 * cascodes and range switches
-.param wncas=8u lncas=1u wpcas=16u lpcas=1u wen=4u wenp=4u
+* the pmos cascode at 96u/0.5u keeps its saturation voltage near 0.2 V at slow and 85 C, because
+* the stack from vdd to the output peak has about 1 V at 3.0 V
+.param wncas=8u lncas=1u wpcas=96u lpcas=0.5u wen=4u wenp=8u
 
 * range inverter for half B
 xinvp rangeb range vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -75,14 +78,14 @@ xrba2 ba2 ga2 vss rppd w={wrs2} l={lrs2} b=0
 xga2 ga2 vdd vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
 
 * top sources and folding cascodes
-xqa1 ua1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xqa1 ua1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=8
 xrpa1 ua1 pa1 vss rppd w={wrp5} l={lrp5} b=0
-xpa1 fa1 cmc pa1 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
-xka1 outn pcas fa1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
-xqa2 ua2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xpa1 fa1 cmc pa1 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=8
+xka1 outn pcas fa1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=8
+xqa2 ua2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=8
 xrpa2 ua2 pa2 vss rppd w={wrp5} l={lrp5} b=0
-xpa2 fa2 cmc pa2 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
-xka2 outp pcas fa2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
+xpa2 fa2 cmc pa2 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=8
+xka2 outp pcas fa2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=8
 
 * half b
 xmb1 fb1 inp sb1 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
@@ -122,14 +125,14 @@ xrbb2 bb2 gb2 vss rppd w={wrs2} l={lrs2} b=0
 xgb2 gb2 range vss vss sg13_hv_nmos w={wen*2*k} l=0.5u ng=2
 
 * top sources and folding cascodes
-xqb1 ub1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xqb1 ub1 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=8
 xrpb1 ub1 pb1 vss rppd w={wrp5} l={lrp5} b=0
-xpb1 fb1 cmc pb1 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
-xkb1 outn pcasb fb1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
-xqb2 ub2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=4
+xpb1 fb1 cmc pb1 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=8
+xkb1 outn pcasb fb1 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=8
+xqb2 ub2 vss vdd vdd sg13_hv_pmos w={wenp*5*k} l=0.5u ng=8
 xrpb2 ub2 pb2 vss rppd w={wrp5} l={lrp5} b=0
-xpb2 fb2 cmc pb2 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=4
-xkb2 outp pcasb fb2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=2
+xpb2 fb2 cmc pb2 vdd sg13_hv_pmos w={ntop*wtop*k} l={ltop} ng=8
+xkb2 outp pcasb fb2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=8
 
 * parking of half b at range 0: its cascode gates, pair sources and sink chains go to vdd, so
 * the idle half carries no current and no node is left to leakage; with its sources and drains
