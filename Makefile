@@ -51,8 +51,8 @@ CROSSING_CONFIG = crossings/crossings.toml
 CROSSING_CORNERS = slow_mos_cold fast_hot_low_supply fast_cold_low_supply fast_cold \
 	slow_mos_fast_passives fast_mos_slow_passives slow_hot
 CROSSING_BENCHES = transconductor cmfb bias startup
-CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench))) \
-	build/crossings/slow_hot/response build/crossings/fast_cold_low_supply/thd build/crossings/slow_mos_cold/thd
+CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES) response,build/crossings/$(corner)/$(bench))) \
+	$(foreach corner,slow_hot fast_hot_low_supply fast_cold_low_supply slow_mos_cold,build/crossings/$(corner)/thd)
 
 crossings: $(CROSSING_RUNS:%=%/status)
 	$(PYTHON) -m dontdroop.crossings --doc doc/crossings.rst $(CROSSING_RUNS)

@@ -3,7 +3,7 @@
 * core resistor: the degeneration network at twice its conductance (widths doubled), so
 * gm*Rs/2 of every cell holds over the trim range
 .param rdeg=12.4k rsheet=260
-.param wbf=4u lbf='rdeg/0.752/rsheet*(2u+6n)'
+.param wbf=4u lbf='rdeg/0.76/rsheet*(2u+6n)'
 .param wbb=1u
 .param lbb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)'
 .param lbb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)'
@@ -52,13 +52,13 @@ xp4 ncas p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
 xn4 ncas ncas d4 vss sg13_hv_nmos w=2u l=1u
 xr4 d4 vss vss rppd w=1u l={40k/rsheet*(1u+6n)} b=0
 
-* pcas: replica of the pmos cascode at its current density (quarter unit, 10.8u/0.5u against
-* 96u/0.5u at 2.2 units), whose source sits at the tap x5; every cascode source then sits near x5
-* whatever the process and temperature. x5 is 0.777 of the supply on a divider of the same rppd
+* pcas: replica of the pmos cascode at its current density (quarter unit, 10.8u/0.8u against
+* 96u/0.8u at 2.2 units), whose source sits at the tap x5; every cascode source then sits near x5
+* whatever the process and temperature. x5 is 0.785 of the supply on a divider of the same rppd
 * as vcm, so it lies above vcm by the output peak and the cascode's saturation voltage
-xr5a vdd x5 vss rppd w=1u l={24.5k/rsheet*(1u+6n)} b=0
-xr5b x5 vss vss rppd w=1u l={85.5k/rsheet*(1u+6n)} b=0
-xp5 pcas pcas x5 vdd sg13_hv_pmos w=10.8u l=0.5u ng=2
+xr5a vdd x5 vss rppd w=1u l={23.65k/rsheet*(1u+6n)} b=0
+xr5b x5 vss vss rppd w=1u l={86.35k/rsheet*(1u+6n)} b=0
+xp5 pcas pcas x5 vdd sg13_hv_pmos w=10.8u l=0.8u ng=2
 xs5 pcas tail e5 vss sg13_hv_nmos w=1u l=2u
 xr5e e5 f5 vss rppd w=0.5u l={40k/rsheet*(0.5u+6n)} b=0
 xw5 f5 vdd vss vss sg13_hv_nmos w=1u l=0.5u

@@ -44,16 +44,16 @@ xtn2 so bias tn2 vss sg13_hv_nmos w=2u l=2u
 xrtn2 tn2 en2 vss rppd w=1u l={20k/260*1.006u} b=0
 xen2 en2 vdd vss vss sg13_hv_nmos w=2u l=0.5u
 
-* replica: one unit of the cell top source (16u/1u under 18 kohm, 8u/0.5u switch)
+* replica: one unit of the cell top source (16u/1u under 17 kohm, 8u/0.5u switch)
 * carrying the 15 uA of the two vcm devices; it has no range switch, so the bias
 * line must carry the unit current in both ranges
 xqr ur vss vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
-xrr ur pr vss rppd w=1u l={18k/260*1.006u} b=0
+xrr ur pr vss rppd w=1u l={17k/260*1.006u} b=0
 xpr cmc cmc pr vdd sg13_hv_pmos w=16u l=1u ng=2
 
 * dummy unit on the input-side drains, so both sides of each pair see the same drain voltage
 xqd ud vss vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
-xrd ud pd vss rppd w=1u l={18k/260*1.006u} b=0
+xrd ud pd vss rppd w=1u l={17k/260*1.006u} b=0
 xpd dump dump pd vdd sg13_hv_pmos w=16u l=1u ng=2
 
 xcfp cmc inp cap_cmim w={aff} l={aff}

@@ -5,11 +5,11 @@
 .param wpair=32u lpair=1u
 
 * degeneration at nominal, between codes 7 and 8: 14.3 kohm between sources, gm*Rs/2 = 2.5
-* fixed part 0.752 of the nominal conductance, branches 0.033 per step; each branch is
+* fixed part 0.76 of the nominal conductance, branches 0.033 per step; each branch is
 * split around its switch, so the switch sits at the source common mode
 .param rdeg=12.4k rsheet=260
 .param sk='max(k,1)' lk='max(1/k,1)'
-.param wdf='2u*sk' ldf='rdeg/0.752/rsheet*(2u+6n)*lk'
+.param wdf='2u*sk' ldf='rdeg/0.76/rsheet*(2u+6n)*lk'
 .param wdb='0.5u*sk'
 .param ldb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)*lk'
 .param ldb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)*lk'
@@ -26,15 +26,15 @@
 .param wrs3='1u*max(ntail*k,1)' lrs3='runit/rsheet*(1u+6n)*max(ntail*k,1)/(ntail*k)'
 .param wrs2='1u*max(nfold*k,1)' lrs2='runit/rsheet*(1u+6n)*max(nfold*k,1)/(nfold*k)'
 
-* unit top source: 15 uA, pmos 16u/1u under 18 kohm (0.27 V); the short wide device keeps its
+* unit top source: 15 uA, pmos 16u/1u under 17 kohm (0.26 V); the short wide device keeps its
 * saturation voltage near 0.27 V at slow and 85 C with the gate area, and so the cmc load, of 8u/2u
-.param wtop=16u ltop=1u rtop=18k
+.param wtop=16u ltop=1u rtop=17k
 .param wrp5='1u*max(ntop*k,1)' lrp5='rtop/rsheet*(1u+6n)*max(ntop*k,1)/(ntop*k)'
 
 * cascodes and range switches
-* the pmos cascode at 96u/0.5u keeps its saturation voltage near 0.2 V at slow and 85 C, because
+* the pmos cascode at 96u/0.8u keeps its saturation voltage near 0.2 V at slow and 85 C, because
 * the stack from vdd to the output peak has about 1 V at 3.0 V
-.param wncas=8u lncas=1u wpcas=96u lpcas=0.5u wen=4u wenp=8u
+.param wncas=8u lncas=1u wpcas=96u lpcas=0.8u wen=4u wenp=8u
 
 * range inverter for half B
 xinvp rangeb range vdd vdd sg13_hv_pmos w=1u l=0.5u
