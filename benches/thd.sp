@@ -7,17 +7,17 @@ channel distortion at 1 MHz and 1 Vpp differential output
 * solver, because KLU breaks .noise
 .options klu
 
-* 0.5 V peak differential in, the channel gain at 1 MHz is one
-vsp sp 0 dc 1.75 ac 0.5 sin(1.75 0.25 1meg)
-vsn sn 0 dc 1.75 ac 0.5 180 sin(1.75 -0.25 1meg)
+* sine peak per side, levelled in the control block to 1.00 Vpp differential out
+.param drive=0.25
+vsp sp 0 dc 1.75 ac 0.5 sin(1.75 {drive} 1meg)
+vsn sn 0 dc 1.75 ac 0.5 180 sin(1.75 {-drive} 1meg)
 rsp sp inp 1k
 rsn sn inn 1k
 
 .options method=gear reltol=1e-4
 .control
 .include benches/trim_search.ctl
-save v(outp) v(outn)
-tran 2n 6u 0 2n
+.include benches/thd_level.ctl
 write thd.raw v(outp) v(outn)
 .endc
 .end
