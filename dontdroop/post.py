@@ -12,6 +12,7 @@ from . import rawfile, response, spectrum
 
 FS_OVER_FB = 27 / 11
 STOPBAND_TOP_HZ = 100e6
+THD_LEVEL_FLOOR_VPP = 0.99
 
 
 def _rates():
@@ -45,6 +46,10 @@ def thd_figures(data, f0=1e6, cycles=3):
     window = time >= time[-1] - cycles / f0 - 0.1 / f0
     if np.count_nonzero(window) < 100:
         raise ValueError("the thd record holds too few points in its last cycles")
+    level = 2 * abs(spectrum.tone(time, output, f0, cycles=cycles))
+    if level < THD_LEVEL_FLOOR_VPP:
+        raise ValueError(f"the thd record's output is {level:.4f} Vpp, below the {THD_LEVEL_FLOOR_VPP} Vpp "
+                         "that the bench levels to")
     return {"thd_db": spectrum.thd_db(time[window], output[window], f0)}
 
 

@@ -54,6 +54,17 @@ def test_thd_ignores_the_start_up_and_reads_the_harmonic():
     assert figures["thd_db"] == pytest.approx(-40.0, abs=0.2)
 
 
+@pytest.mark.parametrize("peak, levelled", [(0.496, True), (0.47, False), (0.25, False)])
+def test_thd_holds_the_record_to_the_level(peak, levelled):
+    time = uneven_time(6e-6, 12000)
+    sine = peak * np.sin(2 * np.pi * 1e6 * time) + 0.01 * peak * np.sin(2 * np.pi * 3e6 * time)
+    if levelled:
+        assert post.thd_figures(tran_data(time, sine))["thd_db"] == pytest.approx(-40.0, abs=0.05)
+    else:
+        with pytest.raises(ValueError, match="Vpp"):
+            post.thd_figures(tran_data(time, sine))
+
+
 def test_thd_refuses_a_short_record():
     time = np.linspace(0, 2e-6, 50)
     with pytest.raises(ValueError):
