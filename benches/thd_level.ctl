@@ -66,7 +66,7 @@ while $level_running = 1
   set level_running = 0
   let level_ratio = $level_target / $level_vpp
   if $level_pass = 1
-    if abs(level_ratio - 1) > $level_tolerance
+    if abs($level_vpp / $level_target - 1) > $level_tolerance
       if abs(log(level_ratio)) > log(4)
         echo "error: thd level output $level_vpp Vpp lies beyond a factor of 4 from the ac gain's"
         quit 1

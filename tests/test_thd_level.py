@@ -81,6 +81,16 @@ def test_linear_stage_takes_one_pass(tmp_path):
     assert raw_vpp(tmp_path) == pytest.approx(1.0, abs=0.001)
 
 
+@pytest.mark.parametrize("saturation, first_vpp, count", [(4.5, 0.9969, 1), (3.0, 0.9931, 2)])
+def test_second_pass_only_beyond_half_a_percent(tmp_path, saturation, first_vpp, count):
+    result = run_level(tmp_path, saturation=saturation)
+    assert result.returncode == 0, result.stdout + result.stderr
+    steps = passes(result.stdout)
+    assert steps[0][2] == pytest.approx(first_vpp, abs=2e-4)
+    assert len(steps) == count
+    assert output_vpp(result.stdout) == pytest.approx(1.0, abs=0.005)
+
+
 def test_compressing_stage_is_levelled_by_a_second_pass(tmp_path):
     result = run_level(tmp_path, saturation=1.5)
     assert result.returncode == 0, result.stdout + result.stderr
