@@ -55,11 +55,26 @@ CELLS = (
 # cells whose range pin is tied low, so their G does not double with the range
 FIXED_RANGE = ("k_el",)
 
-# the highest node against the output that the swing scaling aims at, DC to fb in both ranges
-SWING_TARGET = 0.95
+# the highest node against the output that the swing scaling aims at, DC to fb in both ranges;
+# every node at the output's own peak, because each cell keeps its headroom at vcm +-0.25 V
+SWING_TARGET = 1.0
 
-# range-1 G of one unit of k in the channel
-G_TARGET = 155e-6
+# range-1 G of one unit of k in the channel; 163 uS rather than 155 buys back the noise that the
+# saturated cascodes and top sources cost, within the power row
+G_TARGET = 163e-6
+
+# the channel's G in units of G_TARGET, the cells whose range pin is tied low at half, which the
+# impedance levels may spend; the channel whose levels were set for swing alone took 18.48
+G_UNIT_BUDGET = 18.44
+
+# supply of the measured cell per unit of G, and of the cmfb and bias, at tt
+SUPPLY_PER_G = 1.47
+BIAS_SUPPLY = 0.26e-3
+TYPICAL_VDD = 3.3
+
+# noise band, from its low end up to fb
+NOISE_LOW_HZ = 1e3
+NOISE_POINTS = 400
 
 # capacitors: name, node, other node (None for ground)
 CAPACITORS = (
@@ -89,12 +104,44 @@ LEAD = {"c1_f": "c1_r", "cl_f": "cl_r", "c3_f": "c3_r", "ce1_f": "ce1_r", "ce2_f
 # weight of the trim criterion's gain against the passband points
 TRIM_WEIGHT = 3.0
 
-# values the solver adjusts, the rest stay at their swing-scaled nominal
-FREE = ("c1_f", "cl_f", "c3_f", "c2_f", "ceu_f", "k_e2", "k_e5")
+# values the solver adjusts besides the equaliser's unit, the rest stay at their scaled nominal
+LADDER_FREE = ("c1_f", "cl_f", "c3_f", "c2_f")
+FREE = (*LADDER_FREE, "k_e2", "k_e5")
 
 # the equaliser's capacitors are drawn as one common-centroid array of equal units, so they are
 # whole numbers of one unit (ceu_f), as many as equaliser.spice repeats, and the solve moves the unit
 EQUALISER_UNITS = {"ce1_f": 10, "ce2_f": 1}
+
+# Once the levels are set, ce1 takes a unit more or less while each step buys UNITS_STEP_DB of
+# flatness, and ce2 keeps its count, because v2's capacitance is mostly the parasitics of the five
+# cells on it. A count can also buy flatness by trading c1 and c3, which moves the node peaks, so a
+# step must leave the ladder's capacitors within UNITS_LADDER_MOVE.
+UNITS_MOST = 32
+UNITS_STEP_DB = 0.01
+UNITS_LADDER_MOVE = 0.1
+
+# swing groups, each scaled until the highest of its nodes below sits at SWING_TARGET; the
+# ladder's scale moves nl as well, so nl's own scale is on top of it
+SWING_GROUPS = {"ladder": ("n1", "nl", "n3"), "nl": ("nl",), "v1": ("v1",), "v2": ("v2",)}
+SWING_NODES = {"ladder": ("n1", "n3"), "nl": ("nl",), "v1": ("v1",), "v2": ("v2",)}
+
+# the equaliser's integrating nodes take their swing from their capacitors and keep their writers,
+# which keeps k_e1, the smallest cell, well inside the measured scaling table
+CAPACITOR_SWING = ("v1", "v2")
+
+# impedance levels that the noise sets. n1 and n3 share one, because c2 joins them. The output's
+# is kept: its termination against the load's 2 pF and 50 kohm holds the load pole near 2.5 fb.
+LEVEL_GROUPS = {"ladder": ("n1", "n3"), "nl": ("nl",), "v1": ("v1",), "v2": ("v2",)}
+LEVEL_TOLERANCE = 0.005
+BUDGET_TOLERANCE = 0.001
+
+# The square-root rule holds while a level change keeps every transfer function, but the solve
+# refits the equaliser after each change and a cell's phase depends on its k, so the rule's levels
+# can come out noisier or less flat. The solve therefore also tries the way back to the levels it
+# started from, in these steps, and keeps the quietest design whose flatness stays within
+# LEVEL_FLATNESS_DB of the start's.
+LEVEL_STEPS = (1.0, 0.5, 0.0)
+LEVEL_FLATNESS_DB = 0.01
 
 
 @dataclass(frozen=True)
@@ -210,6 +257,24 @@ def read_wiring(path):
     return wiring
 
 
+def drawn_units(path):
+    """Counts of the equaliser's capacitor units per side, from its xc1p, xc1n, xc2p and xc2n
+    instances, which must be the same on both sides."""
+    counts = {}
+    for line in subcircuit(read_lines(path), "equaliser", path):
+        match = re.match(r"xc([12])([pn])\d+\s", line.lower())
+        if match:
+            key = (f"ce{match[1]}_f", match[2])
+            counts[key] = counts.get(key, 0) + 1
+    units = {}
+    for name in EQUALISER_UNITS:
+        sides = (counts.get((name, "p"), 0), counts.get((name, "n"), 0))
+        if sides[0] != sides[1] or not sides[0]:
+            raise ValueError(f"{path}: {name[:-2]} has {sides[0]} units on p and {sides[1]} on n")
+        units[name] = sides[0]
+    return units
+
+
 def read_scaling(path):
     """Scaling table from the log of the cell_scaling bench, lines of the form
     'scaling range R k K mhz F g_per_k_us G h RE IM'."""
@@ -306,13 +371,50 @@ def sense_loads(values, cell, cells=CELLS):
     return {node: cell.sense_fixed + cell.sense_per_k * k for node, k in driven.items()}
 
 
-def nominal(cell, coefficients, scales=None, g_target=None):
+def scale_swing(values, nodes, factor, cells=CELLS, capacitors=CAPACITORS):
+    """Values with the swing of a group of nodes times factor: the cells that write the group from
+    outside it times factor, those that read it into other nodes divided by it, capacitors kept."""
+    _refuse_split_capacitors(nodes, capacitors)
+    scaled = dict(values)
+    for name, source, destination, _ in cells:
+        if destination in nodes and source not in nodes:
+            scaled[name] *= factor
+        elif source in nodes and destination not in nodes:
+            scaled[name] /= factor
+    return scaled
+
+
+def scale_level(values, nodes, factor, cells=CELLS, capacitors=CAPACITORS):
+    """Values with the impedance level of a group of nodes divided by factor: every cell that writes
+    the group, its capacitors times factor and their lead resistors divided by it, readers kept.
+    Every transfer function stays, while the group's noise power at the output goes as 1/factor."""
+    _refuse_split_capacitors(nodes, capacitors)
+    scaled = dict(values)
+    for name, _, destination, _ in cells:
+        if destination in nodes:
+            scaled[name] *= factor
+    for name, node, _ in capacitors:
+        if node in nodes:
+            scaled[name] *= factor
+            if scaled.get(LEAD[name]):
+                scaled[LEAD[name]] /= factor
+    return scaled
+
+
+def _refuse_split_capacitors(nodes, capacitors):
+    for name, node, other in capacitors:
+        if other is not None and (node in nodes) != (other in nodes):
+            raise ValueError(f"{name} joins {node} and {other}, so they must be scaled together")
+
+
+def nominal(cell, coefficients, scales=None, levels=None, g_target=None):
     """Ideal element values for a range-1 G of g_target per unit, before parasitics are absorbed.
 
-    scales holds the swing of the ladder nodes and of v1 and v2 against their natural value;
-    a node is scaled by the capacitors on it and by the k of the cells that read it.
+    scales holds the swing of each of SWING_GROUPS against its natural value, and levels the
+    factor on the writers and capacitors of each of LEVEL_GROUPS.
     """
-    scales = {"ladder": 1.0, "v1": 1.0, "v2": 1.0, **(scales or {})}
+    scales = scales or {}
+    levels = levels or {}
     g = g_target or G_TARGET
     fb = BAND_EDGE_HZ[1]
     omega_c = 2 * math.pi * ideal.RIPPLE_EDGE_OVER_FB * fb
@@ -331,14 +433,13 @@ def nominal(cell, coefficients, scales=None, g_target=None):
     values["k_e2"] = k_ratio * values["k_et"] / (coefficients.q_pole * values["k_e3"])
     values["k_e5"] = k_ratio * values["k_ef"] / (coefficients.q_zero * values["k_e3"])
 
-    # swing scaling
-    values["k_in"] *= scales["ladder"]
-    for name in ("k_e5", "k_ef"):
-        values[name] /= scales["ladder"]
-    values["k_e4"] /= scales["v1"]
-    values["ce1_f"] /= scales["v1"]
-    for name in ("k_e1", "k_e3", "ce2_f"):
-        values[name] /= scales["v2"]
+    # swings, then impedance levels
+    for group, nodes in SWING_GROUPS.items():
+        values = scale_swing(values, nodes, scales.get(group, 1.0))
+        if group in CAPACITOR_SWING:
+            values = scale_level(values, nodes, 1 / scales.get(group, 1.0))
+    for group, nodes in LEVEL_GROUPS.items():
+        values = scale_level(values, nodes, levels.get(group, 1.0))
 
     # k in units of the measured cell
     unit = g / cell.g[1]
@@ -439,11 +540,10 @@ def node_delay_s(values, cell, node):
     return sum(k * delay for k, delay in feeding) / sum(k for k, _ in feeding)
 
 
-def solve_scaled(cell, coefficients, scales, guess=None):
-    """Element values that make the network match the ideal cascade in both ranges, at fixed swings,
-    and the free values relative to their start, which seed the next solve."""
-    start = nominal(cell, coefficients, scales)
-    ladder_scale = scales.get("ladder", 1.0)
+def absorbed(cell, coefficients, scales, levels=None):
+    """Nominal values with the parasitic capacitance on each node taken out of its capacitor and
+    the cells' output conductance out of the terminations: where the solve starts."""
+    start = nominal(cell, coefficients, scales, levels)
 
     # parasitic capacitance on each node comes out of its capacitor
     parasitic = {node: wire_loads(cell).get(node, 0.0) for node in NODES}
@@ -456,20 +556,32 @@ def solve_scaled(cell, coefficients, scales, guess=None):
         if other is None:
             start[name] = max(start[name] - parasitic[node], 0.05 * start[name])
 
-    start["ceu_f"] = sum(start[name] for name in EQUALISER_UNITS) / sum(EQUALISER_UNITS.values())
-    scale = np.array([start[name] for name in FREE])
-
     # terminations take up the output conductance of the cells on their node
     on_node = {"n1": ("k_in", "k_t1", "k_r1"), "n3": ("k_r3", "k_t3")}
     for termination, node in (("k_t1", "n1"), ("k_t3", "n3")):
         start[termination] -= sum(start[name] for name in on_node[node]) * cell.gout[1] / cell.g[1]
+    return start
+
+
+def solve_scaled(cell, coefficients, scales, levels=None, guess=None, units=None):
+    """Element values that make the network match the ideal cascade in both ranges, at fixed swings
+    and levels, with the equaliser's capacitors as counts of one unit (ceu_f), those drawn unless
+    units gives others; and the free values relative to their start, by name, which seed the next
+    solve."""
+    start = absorbed(cell, coefficients, scales, levels)
+    ladder_scale = scales.get("ladder", 1.0)
+    units = units or EQUALISER_UNITS
+    start["ceu_f"] = sum(start[name] for name in units) / sum(units.values())
+    free = (*FREE, "ceu_f")
+    scale = np.array([start[name] for name in free])
+    relative = np.clip([(guess or {}).get(name, 1.0) for name in free], 0.5, 1.5)
 
     # the feedforward follows the termination and its cells' output conductance in both ranges,
     # and the fixed slice, whose range pin is tied low, carries the load conductance
     def unpack(x):
         values = dict(start)
-        values.update({name: value for name, value in zip(FREE, x * scale)})
-        for name, count in EQUALISER_UNITS.items():
+        values.update({name: value for name, value in zip(free, x * scale)})
+        for name, count in units.items():
             values[name] = count * values["ceu_f"]
         nodes = {name: node for name, node, other in CAPACITORS if other is None}
         for capacitor, resistor in LEAD.items():
@@ -487,34 +599,208 @@ def solve_scaled(cell, coefficients, scales, guess=None):
     def residuals(x):
         return np.concatenate([_residuals(unpack(x), cell, coefficients), 0.02 * (x - 1)])
 
-    result = least_squares(residuals, np.ones(len(FREE)) if guess is None else guess,
-                           bounds=(0.5, 1.5), x_scale=1.0, max_nfev=400)
+    result = least_squares(residuals, relative, bounds=(0.5, 1.5), x_scale=1.0, max_nfev=400)
     if not result.success:
         raise RuntimeError(f"design solve failed: {result.message}")
-    return unpack(result.x), result.x
+    return unpack(result.x), dict(zip(free, result.x))
 
 
-SWING_NODES = {"ladder": ("n1", "n3"), "v1": ("v1",), "v2": ("v2",)}
+def written_k(values, cells=CELLS):
+    """k of the cells that write each node."""
+    written = {}
+    for name, _, destination, _ in cells:
+        written[destination] = written.get(destination, 0.0) + values[name]
+    return written
 
 
-def solve(cell, coefficients=None, iterations=6):
-    """Solve, then scale the ladder, v1 and v2 swings towards SWING_TARGET of the output and solve again."""
+def node_noise(values, cell, range_bit, cells=CELLS, capacitors=CAPACITORS, loads=None,
+               load=(LOAD_CONDUCTANCE, LOAD_CAPACITANCE)):
+    """Output noise power, NOISE_LOW_HZ to fb, of the cells that write each node. Every cell's
+    output noise current density is taken as 4kTF times its G with one F for all, and the power
+    is given in units of 4kTF."""
+    for name, source, destination, _ in cells:
+        for node in (source, destination):
+            if node not in NODES:
+                raise ValueError(f"cell {name} reaches {node}, which is not a node of the network")
+    freq = np.geomspace(NOISE_LOW_HZ, BAND_EDGE_HZ[range_bit], NOISE_POINTS)
+    matrix = admittance(freq, values, cell, range_bit, loads=loads, load=load, cells=cells, capacitors=capacitors)
+
+    # the transposed system gives the transimpedance from every node to the output in one solve
+    unit = np.zeros(matrix.shape[:2], dtype=complex)
+    unit[:, NODES.index("out")] = 1.0
+    transimpedance = np.linalg.solve(np.swapaxes(matrix, 1, 2), unit[..., None])[..., 0]
+    gain = np.trapezoid(np.abs(transimpedance) ** 2, freq, axis=0)
+
+    power = {}
+    for name, _, destination, _ in cells:
+        g = values[name] * cell.g[_cell_range(name, range_bit)]
+        power[destination] = power.get(destination, 0.0) + g * gain[NODES.index(destination)]
+    if not all(math.isfinite(value) and value >= 0 for value in power.values()):
+        raise ValueError(f"output noise by node is not usable: {power}")
+    return power
+
+
+def noise_split(values, cell):
+    """Output noise power of each node's writers, both ranges together, and the k that writes it."""
+    power = {}
+    for range_bit in BAND_EDGE_HZ:
+        for node, value in node_noise(values, cell, range_bit).items():
+            power[node] = power.get(node, 0.0) + value
+    return power, written_k(values)
+
+
+def noise_levels(power, written, budget, groups=LEVEL_GROUPS):
+    """Factor on each group's level that gives the least output noise for the k that the groups
+    share. A factor a divides a group's noise power by a and multiplies its k by a, so the least
+    sum of power over a, at a fixed sum of a times k, sets each a as the square root of the
+    group's power over its k."""
+    totals = {}
+    for group, nodes in groups.items():
+        missing = [node for node in nodes if node not in power or node not in written]
+        if missing:
+            raise ValueError(f"no noise power or k for {', '.join(missing)}")
+        noise = sum(power[node] for node in nodes)
+        k = sum(written[node] for node in nodes)
+        if not (math.isfinite(noise) and math.isfinite(k) and noise >= 0 and k > 0):
+            raise ValueError(f"{group}: noise power {noise} and k {k} are not usable")
+        totals[group] = noise, k
+    root = sum(math.sqrt(noise * k) for noise, k in totals.values())
+    if not (math.isfinite(budget) and budget > 0 and root > 0):
+        raise ValueError(f"no levels for a budget of {budget} k and noise {power}")
+    return {group: math.sqrt(noise / k) * budget / root for group, (noise, k) in totals.items()}
+
+
+def g_units(values, cell, names=None):
+    """Range-1 G of the cells in units of G_TARGET, a cell whose range pin is tied low at half."""
+    names = names or [name for name, *_ in CELLS]
+    return sum(values[name] * (0.5 if name in FIXED_RANGE else 1.0) for name in names) * cell.g[1] / G_TARGET
+
+
+def level_budget(values, cell, groups=LEVEL_GROUPS):
+    """k that the level groups may share: G_UNIT_BUDGET less the cells that write other nodes."""
+    grouped = {node for nodes in groups.values() for node in nodes}
+    others = [name for name, _, destination, _ in CELLS if destination not in grouped]
+    return (G_UNIT_BUDGET - g_units(values, cell, others)) * G_TARGET / cell.g[1]
+
+
+def projected_power_w(values, cell):
+    return (g_units(values, cell) * G_TARGET * SUPPLY_PER_G + BIAS_SUPPLY) * TYPICAL_VDD
+
+
+def worst_flatness_db(values, cell, coefficients):
+    return max(flatness_residual_db(values, cell, coefficients, range_bit) for range_bit in BAND_EDGE_HZ)
+
+
+def choose_units(values, cell, coefficients, scales, levels, guess, units):
+    """Counts of the equaliser's units: ce1's count steps away from units while each step gains
+    UNITS_STEP_DB of flatness and leaves the ladder's capacitors within UNITS_LADDER_MOVE; ce2's
+    stays."""
+    for step in (1, -1):
+        counts, flatness = dict(units), worst_flatness_db(values, cell, coefficients)
+        while 1 <= counts["ce1_f"] + step and sum(counts.values()) + step <= UNITS_MOST:
+            trial_counts = {**counts, "ce1_f": counts["ce1_f"] + step}
+            trial, _ = solve_scaled(cell, coefficients, scales, levels, guess, trial_counts)
+            move = max(abs(trial[name] / values[name] - 1) for name in LADDER_FREE)
+            trial_flatness = worst_flatness_db(trial, cell, coefficients)
+            if trial_flatness > flatness - UNITS_STEP_DB or move > UNITS_LADDER_MOVE:
+                break
+            counts, flatness = trial_counts, trial_flatness
+        if counts != units:
+            return counts
+    return dict(units)
+
+
+def swing_corrections(values, cell):
+    """Factor on each swing group's scale that brings its highest node to SWING_TARGET."""
+    peaks = {node: max(node_peaks(values, cell, range_bit)[node] for range_bit in BAND_EDGE_HZ)
+             for node in NODES[1:]}
+    corrections = {group: SWING_TARGET / max(peaks[node] for node in nodes) for group, nodes in SWING_NODES.items()}
+    corrections["nl"] /= corrections["ladder"]
+    return corrections
+
+
+@dataclass(frozen=True)
+class Settled:
+    """A solve whose swings and levels have settled, with the output noise power and the k that
+    writes each node."""
+
+    values: dict
+    guess: dict
+    scales: dict
+    levels: dict
+    power: dict
+    written: dict
+
+    @property
+    def noise(self):
+        return sum(self.power.values())
+
+
+def settle(cell, coefficients, units, rule, scales, levels, guess=None, tolerance=LEVEL_TOLERANCE, iterations=30):
+    """Solve again and again, scaling the swings towards SWING_TARGET of the output and the levels
+    by the factors that rule(values, power, written) gives, until the swings settle within 1% and
+    the levels within tolerance."""
+    scales, levels = dict(scales), dict(levels)
+    for _ in range(iterations):
+        values, guess = solve_scaled(cell, coefficients, scales, levels, guess, units)
+        swing = swing_corrections(values, cell)
+        power, written = noise_split(values, cell)
+        level = rule(values, power, written)
+        if (all(abs(factor - 1) < 0.01 for factor in swing.values())
+                and all(abs(factor - 1) < tolerance for factor in level.values())):
+            return Settled(values, guess, scales, levels, power, written)
+        scales = {group: scales[group] * swing[group] for group in SWING_GROUPS}
+        levels = {group: levels[group] * level[group] for group in LEVEL_GROUPS}
+    raise RuntimeError(f"swings and levels did not settle in {iterations} solves: swing corrections "
+                       + ", ".join(f"{group} {factor:.3f}" for group, factor in swing.items()) + "; level corrections "
+                       + ", ".join(f"{group} {factor:.3f}" for group, factor in level.items()))
+
+
+def solve(cell, coefficients=None, choose_levels=True):
+    """Element values of a settled design: swings at SWING_TARGET, and unless choose_levels is
+    false, the quietest of the levels tried from the square-root rule's back to the swing
+    scaling's, within G_UNIT_BUDGET, with the equaliser's capacitors in whole units."""
     coefficients = coefficients or fit.COEFFICIENTS
+
+    def hold(values, power, written):
+        return {group: 1.0 for group in LEVEL_GROUPS}
+
+    def quietest(values, power, written):
+        return noise_levels(power, written, level_budget(values, cell))
+
+    def spend(values, power, written):
+        grouped = sum(written[node] for nodes in LEVEL_GROUPS.values() for node in nodes)
+        return {group: level_budget(values, cell) / grouped for group in LEVEL_GROUPS}
+
     # each solve starts from the last one, because c1 and c3 can trade places at almost the same
     # response, and the swap moves the peak of node 1
-    scales = {name: 1.0 for name in SWING_NODES}
-    guess = None
-    for _ in range(iterations):
-        values, guess = solve_scaled(cell, coefficients, scales, guess)
-        peaks = {node: max(node_peaks(values, cell, range_bit)[node] for range_bit in (0, 1))
-                 for node in NODES[1:]}
-        worst = {name: max(peaks[node] for node in nodes) for name, nodes in SWING_NODES.items()}
-        if all(abs(worst[name] / SWING_TARGET - 1) < 0.01 for name in SWING_NODES):
-            values["swing_scales"] = dict(scales)
-            return values
-        scales = {name: scales[name] * SWING_TARGET / worst[name] for name in SWING_NODES}
-    raise RuntimeError(f"node swings did not settle within 1% of {SWING_TARGET} in {iterations} solves: "
-                       + ", ".join(f"{name} {peak:.3f}" for name, peak in worst.items()))
+    units = dict(EQUALISER_UNITS)
+    ones = {group: 1.0 for group in LEVEL_GROUPS}
+    before = settle(cell, coefficients, units, hold, {group: 1.0 for group in SWING_GROUPS}, ones)
+    if not choose_levels:
+        return {**before.values, "swing_scales": before.scales, "levels": before.levels, "equaliser_units": units}
+
+    square_root = settle(cell, coefficients, units, quietest, before.scales, ones, before.guess)
+    flatness_limit = worst_flatness_db(before.values, cell, coefficients) + LEVEL_FLATNESS_DB
+    tried, kept, rule = {}, before, hold
+    for step in LEVEL_STEPS:
+        pattern = {group: square_root.levels[group] ** step for group in LEVEL_GROUPS}
+        start = square_root if step == 1 else before
+        design = settle(cell, coefficients, units, spend, start.scales, pattern, start.guess, BUDGET_TOLERANCE)
+        flatness = worst_flatness_db(design.values, cell, coefficients)
+        tried[step] = {"noise": design.noise / before.noise, "flatness_db": flatness}
+        if flatness <= flatness_limit and design.noise < kept.noise:
+            kept, rule = design, spend
+
+    counts = choose_units(kept.values, cell, coefficients, kept.scales, kept.levels, kept.guess, units)
+    if counts != units:
+        kept = settle(cell, coefficients, counts, rule, kept.scales, kept.levels, kept.guess, BUDGET_TOLERANCE)
+    return {**kept.values, "swing_scales": kept.scales, "levels": kept.levels, "equaliser_units": counts,
+            "level_steps": tried,
+            "noise_before": {"power": before.power, "k": before.written, "g_units": g_units(before.values, cell)},
+            "noise_square_root": {"power": square_root.power, "k": square_root.written,
+                                  "g_units": g_units(square_root.values, cell), "levels": square_root.levels},
+            "noise_after": {"power": kept.power, "k": kept.written}}
 
 
 def trim_gain_db(values, cell, range_bit):
@@ -560,6 +846,40 @@ def lead_length_m(resistance):
     return body * (LEAD_WIDTH + 6e-9) / RPPD_SHEET
 
 
+def noise_lines(values, cell):
+    """The output noise split by node at each stage of the level choice, the levels tried and
+    kept, and the G-unit sum with its projected power."""
+    lines = ["cells' output noise by node, 1 kHz to fb in both ranges: share of the power and the k "
+             "that writes the node"]
+    stages = (("noise_before", "at the levels of the swing scaling alone"),
+              ("noise_square_root", "at the square-root rule's levels"),
+              ("noise_after", "at the levels kept"))
+    for key, label in stages:
+        power, written = values[key]["power"], values[key]["k"]
+        total = sum(power.values())
+        split = ", ".join(f"{node} {100 * power[node] / total:.1f}% {written[node]:.2f}" for node in NODES[1:])
+        units = values[key].get("g_units", g_units(values, cell))
+        levels = values[key].get("levels")
+        if levels:
+            label += " (" + ", ".join(f"{group} {level:.2f}" for group, level in levels.items()) + ")"
+        lines.append(f"  {label}, {units:.2f} G-units: {split}")
+    steps = "; ".join(f"{step:g}: {100 * (math.sqrt(figures['noise']) - 1):+.1f}%, {figures['flatness_db']:.3f} dB"
+                      for step, figures in values["level_steps"].items())
+    lines.append("levels tried from the square-root rule's (1) back to the swing scaling's (0), with their "
+                 f"rms noise against the swing scaling's and their worst flatness: {steps}")
+    kept = sum(values["noise_after"]["power"].values()) / sum(values["noise_before"]["power"].values())
+    lines.append("levels kept, as factors on the writers and capacitors of each group: "
+                 + ", ".join(f"{group} {level:.3f}" for group, level in values["levels"].items())
+                 + f"; the output's is fixed; rms noise {100 * (math.sqrt(kept) - 1):+.1f}%")
+    ladder = [name for name, _, destination, _ in CELLS if destination in ("n1", "nl", "n3")]
+    equaliser = [name for name, *_ in CELLS if name not in ladder]
+    lines.append(f"G-units of {G_TARGET * 1e6:.0f} uS, k_el at half: ladder {g_units(values, cell, ladder):.2f}, "
+                 f"equaliser {g_units(values, cell, equaliser):.2f}, total {g_units(values, cell):.2f} "
+                 f"against a budget of {G_UNIT_BUDGET:.2f}, held to {100 * BUDGET_TOLERANCE:g}%; projected power at tt {projected_power_w(values, cell) * 1e3:.2f} mW "
+                 f"({SUPPLY_PER_G:.2f} uA/uS and {BIAS_SUPPLY * 1e3:.2f} mA for the cmfb and bias at {TYPICAL_VDD:.1f} V)")
+    return lines
+
+
 def write_param(values, cell, coefficients, source, stream):
     print("* generated by dontdroop/design.py; do not edit by hand", file=stream)
     print(f"* cell figures from {source}", file=stream)
@@ -580,6 +900,8 @@ def write_param(values, cell, coefficients, source, stream):
     scales = values.get("swing_scales", {})
     print(f"* one unit of k in the design: {G_TARGET * 1e6:.0f} uS at range 1; swing scales "
           + ", ".join(f"{name} {scale:.3f}" for name, scale in scales.items()), file=stream)
+    for line in noise_lines(values, cell):
+        print(f"* {line}", file=stream)
     print(f"* equaliser fit f0 {coefficients.f0_over_fb:.4f} fb, Qp {coefficients.q_pole:.3f}, "
           f"Qz {coefficients.q_zero:.4f}, error {coefficients.error_db:.3f} dB", file=stream)
     for range_bit in (0, 1):
@@ -597,7 +919,7 @@ def write_param(values, cell, coefficients, source, stream):
             line += f" {LEAD[name]}={resistance:.1f} {LEAD[name]}l={lead_length_m(resistance):.4e}"
         print(line, file=stream)
     unit = values["ceu_f"]
-    counts = ", ".join(f"{name[:-2]} {count}" for name, count in EQUALISER_UNITS.items())
+    counts = ", ".join(f"{name[:-2]} {count}" for name, count in values["equaliser_units"].items())
     print(f"* equaliser capacitors in units of ceu_f per side: {counts}", file=stream)
     print(f".param ceu_f={unit:.4e} ceu_w={cap_side_m(unit):.4e}", file=stream)
     ideal_target = ideal.trim_target_db(BAND_EDGE_HZ[1], coefficients)
@@ -616,6 +938,8 @@ def main(argv=None):
     parser.add_argument("--scaling", help="run.log of the cell_scaling bench, for G(f) of every k")
     parser.add_argument("--wiring", help="the drawn equaliser's extracted netlist, for its wire loads")
     source.add_argument("--ideal-g-us", type=float, help="ideal cells of this range-1 G")
+    parser.add_argument("--equaliser", default="spice/equaliser.spice",
+                        help="the equaliser's schematic, whose capacitor units a measured cell's solve must keep")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
@@ -633,6 +957,13 @@ def main(argv=None):
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
     coefficients = fit.COEFFICIENTS
     values = solve(cell, coefficients)
+    if arguments.cell:
+        drawn = drawn_units(arguments.equaliser)
+        if values["equaliser_units"] != drawn:
+            print(f"error: the solve takes {values['equaliser_units']} units of the equaliser's capacitors, and "
+                  f"{arguments.equaliser} draws {drawn}; repeat its xc1p, xc1n, xc2p and xc2n instances to match, "
+                  "set EQUALISER_UNITS to the same and solve again", file=sys.stderr)
+            return 1
     with open(arguments.output, "w") as stream:
         write_param(values, cell, coefficients, origin, stream)
     return 0

@@ -1,4 +1,6 @@
+import io
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,6 +13,12 @@ from dontdroop import design, fit, ideal
 @pytest.fixture(scope="module")
 def coefficients():
     return fit.COEFFICIENTS
+
+
+@pytest.fixture(scope="module")
+def chosen(coefficients):
+    """Ideal cells of 200 uS, solved with the levels chosen for noise."""
+    return design.solve(design.ideal_cell(200e-6), coefficients)
 
 
 def in_band_error_db(values, cell, coefficients, range_bit):
@@ -38,8 +46,8 @@ def test_solve_absorbs_a_known_parasitic_pole(coefficients, monkeypatch):
     monkeypatch.setattr(design, "G_TARGET", 160e-6)
     cell = replace(design.ideal_cell(200e-6), pole_hz={0: 150e6, 1: 150e6})
     start = design.nominal(cell, coefficients)
-    solved = design.solve(cell, coefficients)
-    pole_free = design.solve(design.ideal_cell(200e-6), coefficients)
+    solved = design.solve(cell, coefficients, choose_levels=False)
+    pole_free = design.solve(design.ideal_cell(200e-6), coefficients, choose_levels=False)
     before = in_band_error_db(start, cell, coefficients, 1)
     after = in_band_error_db(solved, cell, coefficients, 1)
     assert before > 1.0
@@ -49,9 +57,9 @@ def test_solve_absorbs_a_known_parasitic_pole(coefficients, monkeypatch):
         assert design.flatness_residual_db(solved, cell, coefficients, range_bit) < 0.35
 
 
-def test_solve_keeps_the_output_termination_and_dc_gain_in_both_ranges(coefficients):
+def test_solve_keeps_the_output_termination_and_dc_gain_in_both_ranges(chosen):
     cell = design.ideal_cell(200e-6)
-    solved = design.solve(cell, coefficients)
+    solved = chosen
     unit = design.G_TARGET / 200e-6
     assert solved["k_et"] == pytest.approx(2.0 * unit)
     for range_bit in (0, 1):
@@ -59,10 +67,10 @@ def test_solve_keeps_the_output_termination_and_dc_gain_in_both_ranges(coefficie
         assert abs(dc[0]) == pytest.approx(1.0, abs=0.003)
 
 
-def test_the_load_slice_does_not_double_with_the_range(coefficients):
+def test_the_load_slice_does_not_double_with_the_range(chosen):
     # with the whole load on range-scaled cells the 13.5 MS/s gain would be about 0.95
     cell = design.ideal_cell(200e-6)
-    solved = design.solve(cell, coefficients)
+    solved = chosen
     # the slice reads n3, which swings at the ladder's scale against the output
     scale = solved["swing_scales"]["ladder"]
     assert solved["k_el"] * cell.g[0] * scale == pytest.approx(design.LOAD_CONDUCTANCE, rel=0.01)
@@ -70,17 +78,20 @@ def test_the_load_slice_does_not_double_with_the_range(coefficients):
 
 def test_solve_keeps_every_node_within_the_output_swing(coefficients):
     cell = replace(design.ideal_cell(200e-6), pole_hz={0: 450e6, 1: 450e6})
-    solved = design.solve(cell, coefficients)
+    solved = design.solve(cell, coefficients, choose_levels=False)
     for range_bit in (0, 1):
         peaks = design.node_peaks(solved, cell, range_bit)
-        assert max(peaks.values()) <= 1.0
+        # the swing scaling settles within 1% of its target
+        assert max(peaks.values()) <= 1.01 * design.SWING_TARGET
         assert max(peaks["n1"], peaks["n3"]) > 0.9
         assert peaks["v1"] > 0.9 or peaks["v2"] > 0.9
+    # the inductor node is at the common swing in one range at least
+    assert max(design.node_peaks(solved, cell, range_bit)["nl"] for range_bit in (0, 1)) > 0.93
 
 
 def test_lead_resistor_puts_its_zero_on_the_pole(coefficients):
     cell = replace(design.ideal_cell(200e-6), pole_hz={0: 400e6, 1: 400e6})
-    solved = design.solve(cell, coefficients)
+    solved = design.solve(cell, coefficients, choose_levels=False)
     for capacitor in ("c1_f", "ce2_f"):
         zero_hz = 1 / (2 * math.pi * solved[design.LEAD[capacitor]] * solved[capacitor])
         # the delay is read at 10 MHz, where atan(f/fp)/f is 0.02% short of 1/fp
@@ -151,21 +162,21 @@ def test_solve_absorbs_the_cmfb_sense_loading(coefficients, monkeypatch):
     # 150 fF per unit of k adds about 20% to the ladder's node capacitors at 160 uS per unit
     monkeypatch.setattr(design, "G_TARGET", 160e-6)
     cell = replace(design.ideal_cell(200e-6), sense_fixed=10e-15, sense_per_k=150e-15)
-    naive = design.solve(design.ideal_cell(200e-6), coefficients)
-    solved = design.solve(cell, coefficients)
+    naive = design.solve(design.ideal_cell(200e-6), coefficients, choose_levels=False)
+    solved = design.solve(cell, coefficients, choose_levels=False)
     assert in_band_error_db(naive, cell, coefficients, 1) > 0.3
     assert in_band_error_db(solved, cell, coefficients, 1) < 0.1
     # c1 and c3 can trade places at almost the same response, so the ladder's capacitors are
-    # judged together: they give up about 0.8 pF to the sense loading
+    # judged together: they give up about 0.5 pF to the sense loading
     ladder = ("c1_f", "cl_f", "c3_f")
-    assert sum(solved[name] for name in ladder) < sum(naive[name] for name in ladder) - 0.5e-12
+    assert sum(solved[name] for name in ladder) < sum(naive[name] for name in ladder) - 0.4e-12
 
 
-def test_the_equaliser_capacitors_are_whole_units(coefficients):
-    solved = design.solve(design.ideal_cell(200e-6), coefficients)
-    for name, count in design.EQUALISER_UNITS.items():
-        assert solved[name] == pytest.approx(count * solved["ceu_f"], rel=1e-12)
-    assert design.EQUALISER_UNITS == {"ce1_f": 10, "ce2_f": 1}
+def test_the_equaliser_capacitors_are_whole_units(chosen):
+    for name, count in chosen["equaliser_units"].items():
+        assert count == int(count) >= 1
+        assert chosen[name] == pytest.approx(count * chosen["ceu_f"], rel=1e-12)
+    assert chosen["equaliser_units"]["ce2_f"] == design.EQUALISER_UNITS["ce2_f"]
 
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -232,3 +243,236 @@ def test_read_wiring_refuses_missing_or_garbled_input(tmp_path):
     other.write_text(text.replace(".subckt equaliser", ".subckt ladder"))
     with pytest.raises(ValueError, match="no .subckt equaliser"):
         design.read_wiring(other)
+
+
+def test_drawn_units_match_the_equaliser_schematic(tmp_path):
+    schematic = Path(__file__).resolve().parents[1] / "spice" / "equaliser.spice"
+    assert design.drawn_units(schematic) == design.EQUALISER_UNITS
+    text = schematic.read_text()
+    one_sided = tmp_path / "one_sided.spice"
+    one_sided.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xc1n1 ")))
+    with pytest.raises(ValueError, match="ce1 has 10 units on p and 9 on n"):
+        design.drawn_units(one_sided)
+    no_ce2 = tmp_path / "no_ce2.spice"
+    no_ce2.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xc2")))
+    with pytest.raises(ValueError, match="ce2 has 0 units"):
+        design.drawn_units(no_ce2)
+    with pytest.raises(ValueError, match="cannot read"):
+        design.drawn_units(tmp_path / "none.spice")
+
+
+# noise split by node
+
+def isolated(values):
+    """values with a capacitor of 1 pF on every node that the network under test leaves alone."""
+    return {**{name: 1e-12 for name, *_ in design.CAPACITORS}, **values}
+
+
+def test_node_noise_of_one_terminated_node_has_the_closed_form():
+    # one termination on the output against the load's conductance and capacitance: the writer's
+    # G times the integral of 1/(Y^2 + (2 pi f C)^2), which is an arctangent
+    cell = design.ideal_cell(200e-6)
+    load = (20e-6, 2e-12)
+    cells = (("k_et", "out", "out", -1), ("k_el", "out", "out", -1))
+    values = isolated({"k_et": 1.0, "k_el": 0.25})
+    for range_bit in (0, 1):
+        fb = design.BAND_EDGE_HZ[range_bit]
+        g_et, g_el = cell.g[range_bit], 0.25 * cell.g[0]
+        total = g_et + g_el + load[0]
+        omega = 2 * math.pi * load[1]
+        integral = (math.atan(omega * fb / total) - math.atan(omega * 1e3 / total)) / (total * omega)
+        power = design.node_noise(values, cell, range_bit, cells=cells, loads={}, load=load)
+        assert set(power) == {"out"}
+        assert power["out"] == pytest.approx((g_et + g_el) * integral, rel=1e-4)
+
+
+def test_node_noise_follows_the_transimpedance_to_the_output():
+    # v2 terminated by ga and read into the output by gb, the output terminated by gt against the
+    # load, no capacitance to speak of: each node's power is flat over the band
+    cell = design.ideal_cell(200e-6)
+    cells = (("k_a", "v2", "v2", -1), ("k_b", "v2", "out", +1), ("k_t", "out", "out", -1))
+    values = isolated({"k_a": 1.0, "k_b": 0.5, "k_t": 2.0, "ce2_f": 1e-21})
+    ga, gb, gt, gl = 200e-6, 100e-6, 400e-6, 50e-6
+    band = design.BAND_EDGE_HZ[1] - 1e3
+    power = design.node_noise(values, cell, 1, cells=cells, loads={}, load=(gl, 0.0))
+    assert power["v2"] == pytest.approx(ga * (gb / (ga * (gt + gl))) ** 2 * band, rel=1e-6)
+    assert power["out"] == pytest.approx((gb + gt) / (gt + gl) ** 2 * band, rel=1e-6)
+
+
+def test_node_noise_refuses_a_cell_off_the_network():
+    cells = (("k_t", "out", "out", -1), ("k_x", "n9", "out", +1))
+    with pytest.raises(ValueError, match="n9"):
+        design.node_noise(isolated({"k_t": 1.0, "k_x": 1.0}), design.ideal_cell(200e-6), 1, cells=cells)
+
+
+# impedance levels and swings
+
+def response_db(values, cell):
+    result = []
+    for range_bit, fb in design.BAND_EDGE_HZ.items():
+        freq = np.geomspace(1e3, 3 * fb, 60)
+        result.append(20 * np.log10(np.abs(design.channel_response(freq, values, cell, range_bit))))
+    return np.concatenate(result)
+
+
+@pytest.fixture
+def prototype(coefficients, monkeypatch):
+    """The nominal network of ideal cells with no wire loads, a lead resistor on every grounded
+    capacitor and the load slice, so that a level or swing change is exact."""
+    monkeypatch.setattr(design, "WIRE_LOADS", {node: 0.0 for node in design.WIRE_LOADS})
+    cell = design.ideal_cell(200e-6)
+    values = design.nominal(cell, coefficients)
+    values.update({resistor: 150.0 for capacitor, resistor in design.LEAD.items() if capacitor != "c2_f"})
+    values["k_el"] = design.LOAD_CONDUCTANCE / cell.g[0]
+    return values, cell
+
+
+@pytest.mark.parametrize("group", list(design.LEVEL_GROUPS))
+def test_a_level_change_keeps_the_response_and_divides_the_node_noise(prototype, group):
+    values, cell = prototype
+    nodes = design.LEVEL_GROUPS[group]
+    scaled = design.scale_level(values, nodes, 1.7)
+    assert np.max(np.abs(response_db(scaled, cell) - response_db(values, cell))) < 0.01
+    before, after = design.noise_split(values, cell), design.noise_split(scaled, cell)
+    for node in design.NODES[1:]:
+        factor = 1.7 if node in nodes else 1.0
+        assert after[0][node] == pytest.approx(before[0][node] / factor, rel=1e-6)
+        assert after[1][node] == pytest.approx(before[1][node] * factor, rel=1e-12)
+    for capacitor, node, _ in design.CAPACITORS:
+        if node in nodes and scaled.get(design.LEAD[capacitor]):
+            assert scaled[capacitor] * scaled[design.LEAD[capacitor]] == pytest.approx(
+                values[capacitor] * values[design.LEAD[capacitor]])
+
+
+def test_n1_and_n3_share_one_level_because_c2_joins_them(prototype):
+    values, _ = prototype
+    for nodes in (("n1",), ("n3",)):
+        with pytest.raises(ValueError, match="c2_f joins n1 and n3"):
+            design.scale_level(values, nodes, 1.5)
+        with pytest.raises(ValueError, match="c2_f joins n1 and n3"):
+            design.scale_swing(values, nodes, 1.5)
+
+
+def test_a_swing_change_keeps_the_response_and_moves_the_node_peak(prototype):
+    values, cell = prototype
+    scaled = design.scale_swing(values, ("nl",), 1.25)
+    assert np.max(np.abs(response_db(scaled, cell) - response_db(values, cell))) < 0.01
+    for range_bit in (0, 1):
+        before, after = design.node_peaks(values, cell, range_bit), design.node_peaks(scaled, cell, range_bit)
+        assert after["nl"] == pytest.approx(1.25 * before["nl"], rel=1e-6)
+        assert after["n1"] == pytest.approx(before["n1"], rel=1e-6)
+    # the writers from n1 and n3 take the factor and the readers give it back
+    assert scaled["k_w1"] == pytest.approx(1.25 * values["k_w1"])
+    assert scaled["k_r3"] == pytest.approx(values["k_r3"] / 1.25)
+    assert scaled["cl_f"] == values["cl_f"]
+
+
+# the square-root rule
+
+TWO_NODES = {"a": ("a",), "b": ("b",)}
+
+
+def total_noise(power, levels):
+    return sum(power[group] / level for group, level in levels.items())
+
+
+@pytest.mark.parametrize("shares", [(0.8, 0.2), (0.2, 0.8)])
+def test_square_root_rule_on_two_nodes(shares):
+    power = dict(zip("ab", shares))
+    written = {"a": 1.0, "b": 1.0}
+    levels = design.noise_levels(power, written, 2.0, groups=TWO_NODES)
+    # a_i = sqrt(N_i / K_i) B / sum sqrt(N_i K_i): 4/3 for the node with 80% and 2/3 for the other
+    louder = "a" if shares[0] > shares[1] else "b"
+    quieter = "b" if louder == "a" else "a"
+    assert levels[louder] == pytest.approx(4 / 3)
+    assert levels[quieter] == pytest.approx(2 / 3)
+    assert sum(levels[node] * written[node] for node in "ab") == pytest.approx(2.0)
+    # any other split of the same k is noisier
+    best = total_noise(power, levels)
+    for shift in (-0.05, -0.01, 0.01, 0.05):
+        moved = {louder: levels[louder] + shift, quieter: levels[quieter] - shift}
+        assert total_noise(power, moved) > best
+
+
+@pytest.mark.parametrize("written", [{"a": 4.0, "b": 1.0}, {"a": 1.0, "b": 4.0}])
+def test_square_root_rule_weighs_the_noise_per_unit_of_k(written):
+    # equal noise: the node with more k gets the lower factor, half the other's at four times the k
+    levels = design.noise_levels({"a": 1.0, "b": 1.0}, written, 5.0, groups=TWO_NODES)
+    larger = max(written, key=written.get)
+    smaller = min(written, key=written.get)
+    assert levels[larger] == pytest.approx(levels[smaller] / 2)
+    assert sum(levels[node] * written[node] for node in "ab") == pytest.approx(5.0)
+
+
+def test_square_root_rule_joins_the_nodes_of_a_group():
+    power = {"n1": 0.25, "n3": 0.13, "nl": 0.23, "v1": 0.12, "v2": 0.16}
+    written = {"n1": 3.83, "n3": 2.34, "nl": 1.56, "v1": 0.31, "v2": 1.95}
+    levels = design.noise_levels(power, written, sum(written.values()))
+    assert set(levels) == set(design.LEVEL_GROUPS)
+    ratio = {group: levels[group] ** 2 * sum(written[node] for node in nodes) / sum(power[node] for node in nodes)
+             for group, nodes in design.LEVEL_GROUPS.items()}
+    assert max(ratio.values()) == pytest.approx(min(ratio.values()))
+    assert levels["v1"] > 2 * levels["ladder"]
+
+
+@pytest.mark.parametrize("power, written, budget, message", [
+    ({"a": 1.0}, {"a": 1.0, "b": 1.0}, 2.0, "no noise power or k for b"),
+    ({"a": 1.0, "b": -0.1}, {"a": 1.0, "b": 1.0}, 2.0, "not usable"),
+    ({"a": 1.0, "b": 1.0}, {"a": 1.0, "b": 0.0}, 2.0, "not usable"),
+    ({"a": 1.0, "b": math.nan}, {"a": 1.0, "b": 1.0}, 2.0, "not usable"),
+    ({"a": 1.0, "b": 1.0}, {"a": 1.0, "b": 1.0}, -1.0, "budget"),
+    ({"a": 0.0, "b": 0.0}, {"a": 1.0, "b": 1.0}, 2.0, "budget"),
+])
+def test_square_root_rule_refuses_garbled_input(power, written, budget, message):
+    with pytest.raises(ValueError, match=message):
+        design.noise_levels(power, written, budget, groups=TWO_NODES)
+
+
+def test_g_units_count_the_fixed_range_slice_at_half_and_give_the_power():
+    cell = design.ideal_cell(2 * design.G_TARGET)
+    values = {name: 1.0 for name, *_ in design.CELLS}
+    # 14 cells at two G-units each and the load slice at one
+    assert design.g_units(values, cell) == pytest.approx(29.0)
+    assert design.g_units(values, cell, ["k_el", "k_et"]) == pytest.approx(3.0)
+    power = (29.0 * design.G_TARGET * 1.47 + 0.26e-3) * 3.3
+    assert design.projected_power_w(values, cell) == pytest.approx(power)
+
+
+# the solve with the levels chosen for noise
+
+def test_chosen_levels_hold_the_budget_the_swings_and_the_flatness(chosen, coefficients):
+    cell = design.ideal_cell(200e-6)
+    assert design.g_units(chosen, cell) <= design.G_UNIT_BUDGET * (1 + design.BUDGET_TOLERANCE)
+    assert design.g_units(chosen, cell) > design.G_UNIT_BUDGET * (1 - design.BUDGET_TOLERANCE)
+    for range_bit in (0, 1):
+        peaks = design.node_peaks(chosen, cell, range_bit)
+        assert max(peaks.values()) <= 1.01 * design.SWING_TARGET
+    assert max(design.node_peaks(chosen, cell, range_bit)["nl"] for range_bit in (0, 1)) > 0.93
+    before = sum(chosen["noise_before"]["power"].values())
+    after = sum(chosen["noise_after"]["power"].values())
+    assert after < before
+    assert sum(design.noise_split(chosen, cell)[0].values()) == pytest.approx(after, rel=1e-9)
+    tried = chosen["level_steps"]
+    assert sorted(tried) == sorted(design.LEVEL_STEPS)
+    assert any(step["noise"] == pytest.approx(after / before) for step in tried.values())
+    limit = max(design.flatness_residual_db(chosen, cell, coefficients, range_bit) for range_bit in (0, 1))
+    assert limit <= min(step["flatness_db"] for step in tried.values() if step["noise"] * before == pytest.approx(after))
+    # a quieter step than the one kept was refused for its flatness
+    for step in tried.values():
+        if step["noise"] < after / before * (1 - 1e-6):
+            assert step["flatness_db"] > limit
+
+
+def test_write_param_prints_the_noise_split_and_the_power(chosen, coefficients):
+    stream = io.StringIO()
+    design.write_param(chosen, design.ideal_cell(200e-6), coefficients, "ideal cells", stream)
+    lines = stream.getvalue().splitlines()
+    splits = [line for line in lines if line.startswith("*   at the ")]
+    assert len(splits) == 3
+    for line in splits:
+        shares = [float(share) for share in re.findall(r"(\d+\.\d)% ", line)]
+        assert len(shares) == 6
+        assert sum(shares) == pytest.approx(100, abs=0.5)
+    budget = next(line for line in lines if line.startswith("* G-units"))
+    assert f"budget of {design.G_UNIT_BUDGET:.2f}" in budget
+    assert re.search(r"projected power at tt \d+\.\d\d mW", budget)
