@@ -40,7 +40,7 @@ The plan was reviewed before design work against the specification alone, by wor
    * - R6
      - The trim span was too narrow for the fast corner at 27 C and the slow corner at 85 C.
      - minor
-     - Linear steps of 3.3% of nominal, span 0.785 to 1.28 with the nominal between codes 6 and 7.
+     - Linear steps of 3.3% of nominal, span 0.76 to 1.255 with the nominal between codes 7 and 8 (0.785 and codes 6 and 7 before D5).
      - response bench trim_code at every corner, and at slow process and 85 C in ``make crossings`` (doc/crossings.rst); with the nominal between codes 6 and 7, slow process at 85 C trims to 13 but fast process at -20 C reaches code 0, so the span has no code in hand there; the rows flatness_cold_fast and stopband_cold_fast hold the response at that end of the span
    * - R7
      - With the pole Q bounded at 1.0 the fit fell 0.06 dB short of the boost at fb.
@@ -107,3 +107,33 @@ The plan was reviewed before design work against the specification alone, by wor
      - serious
      - The model bench measures the drawn equaliser at the channel's trim code as a linear four-port and stamps it into the network, while the ladder stays built from cells (doc/failures/model-drawn-equaliser.rst).
      - the model_agreement row at every corner in both ranges; tests/test_model.py checks that the four-port of a cell-built equaliser gives back the same channel
+   * - D1
+     - At ss, wcs, 3.0 V, 85 C and code 13 the pmos cascodes were 32 mV below saturation at rest and 264 mV below it at the +0.25 V output peak, because pcas was made from vdd and fell to 0.55 V there. The channel's THD with its output levelled to 1.00 Vpp was -39.11 dB at 13.5 MS/s.
+     - serious
+     - pcas comes from a replica of the cascode whose source sits on a tap at 0.785 of the supply, above vcm by the output peak and the cascode's saturation voltage. The cascodes (96u/0.8u), top sources (16u/1u under 17 kohm) and their switches were resized for 0.2 V more room, and ncas is a diode over 40 kohm (doc/failures/cascode-headroom.rst).
+     - the own row cell_headroom: the transconductor bench finds the code that the channel trims to and prints each current source's and cascode's margin at it and the next code with the outputs at vcm +-0.25 V, at every corner and, by ``make crossings``, every crossing; the own rows thd_hot_slow and thd_hot_fast_low_supply
+   * - D2
+     - The noise row missed by 11 uV. The design solve had left the inductor node nl at 0.76 of the output peak, so its cells gave far more noise per unit of k than the others, and the earlier note on the row tried only changes to the cell.
+     - serious
+     - The design solve scales every node to the output's peak (nl included) and chooses each node's impedance level from its noise share per unit of k, keeping the quietest levels that hold the flatness (doc/noise-node-levels.rst). One unit of k is 163 uS, which buys back the noise that the headroom of D1 costs, within the power row.
+     - the noise row at slow, 85 C with the extracted equaliser; tests/test_design.py (the noise split against a closed form, the square-root rule in both orders, a level change that keeps the response); spice/design.param prints the split
+   * - D3
+     - The thd bench fixed its input at 0.25 V per side and never checked the output. Where the cells compress (slow, 85 C) the output fell to about 0.94 Vpp and the bench read low.
+     - serious
+     - The bench levels its drive from the gain at 1 MHz, runs a second transient when the output misses 1.00 Vpp by more than 0.5%, prints output_vpp and stops with an error below 0.99 Vpp.
+     - the own rows thd_level, thd_level_cold_fast, thd_level_hot_slow and thd_level_hot_fast_low_supply; tests/test_thd_level.py runs the levelling in ngspice on a stage of known gain and compression
+   * - D4
+     - PSRR is held at the typical corner alone with 1.2 dB of margin, set by the drawn equaliser's uneven coupling of its differential nets to vdd and the bias lines.
+     - costs margin
+     - A symmetric route of every differential pair of the equaliser, and the 16 samples run at slow and fast as well. Not done yet.
+     - not covered yet; the psrr row at tt holds the locked limit meanwhile
+   * - D5
+     - Fast process at -20 C trimmed to code 0, with no code in hand.
+     - costs margin
+     - The fixed degeneration fraction is 0.76 of nominal in the cell and the core, so the nominal lies between codes 7 and 8.
+     - trim_code from the response bench at every corner, and at every crossing by ``make crossings`` (codes 1 to 14)
+   * - D6
+     - CI took 40 min 25 s against its 30 min aim, mostly in the job bench at 13.5 MS/s and the gmin stepping of every operating point of the extracted channel.
+     - costs time
+     - Shorter transients, operating points started from the last, and the extraction's coupling threshold measured against the printed figures. Not done yet.
+     - not covered yet; doc/timing.rst records each clean-clone CI run
