@@ -90,4 +90,4 @@ Result
 
 No attempt on the cell lowered the noise at equal supply power without losing the trim span's last code at the slow corner, 85 C, or the cell's HD3, and this note first concluded that the row was out of reach. That conclusion looked only at the cell and missed the node impedance levels of the channel. The design solve had left the inductor node nl at 0.76 of the output peak, where its cells gave far more output noise per unit of k than those of any other node. With every node scaled to the common peak the noise bench read 248.38 and 245.51 uV on the unchanged cell (slow, 85 C, code 13, extracted equaliser), and the row was met (doc/noise-node-levels.rst).
 
-The headroom fix of doc/failures/cascode-headroom.rst then raised the cell's noise factor by about 6% and the noise to 278.1 and 273.8 uV on the old solve. The design solve with nl at the common swing, every node at the output's peak and one unit of k at 163 uS instead of 155 uS (projected 15.44 mW at tt against the 16 mW row) brings it back under the limit. The figures of the signed-off run are in the README.
+The headroom fix of doc/failures/cascode-headroom.rst then raised the cell's noise factor by about 6% and the noise to 278.1 and 273.8 uV on the old solve. The design solve with nl at the common swing, every node at the output's peak and one unit of k at 163 uS instead of 155 uS (projected 15.44 mW at tt against the 16 mW row) brings it back under the limit: 245.34 and 241.79 uV at code 14 (``signoff sim signoff/dontdroop.toml noise --corner slow --at temp=85`` on commit 8a11c2a, extracted equaliser).
