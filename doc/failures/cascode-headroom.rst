@@ -33,6 +33,6 @@ Fix:
 - ncas is a diode over 40 kohm.
 - The cmfb's replica of the top source follows the new unit (16u/1u under 17 kohm, 8u/0.5u switch).
 
-The transconductor bench now finds the code that the channel trims to at the corner (G at nominal times the corner factor of a 20 um cap_cmim) and prints the margin of every current source and cascode at that code and the next, with the outputs at vcm ± 0.25 V. The row cell_headroom holds the smallest at 50 mV or more.
+The transconductor bench now finds the code that the channel trims to at the corner (G at nominal times the corner factor of a 20 um cap_cmim) and prints the margin of every current source and cascode at that code and the next, with the outputs at vcm ± 0.25 V. The row cell_headroom holds the smallest at 50 mV or more. At the slow_hot crossing (``make crossings``, schematic) the top sources keep 60.1 mV, the pcas cascodes 65.4 mV, the tail sinks 73.1 mV and the folded sinks 343 mV, and the smallest margin at any other crossing is 81.8 mV (folded sinks at fast_cold_low_supply). The channel's noise, which the extra headroom raised, is brought back by the design solve (doc/noise-node-levels.rst).
 
-The cost is noise. A current source's noise rises as its saturation voltage falls at a fixed resistor drop, and the top sources now run with less voltage. The cell's noise factor went from 3.97 to 4.22 at slow_hot (range 0) and from 4.17 to 4.45 at tt, and the cascode's larger drain moved the output capacitance from 17.6 fF to 66 fF per unit of k, which the design solve takes up. Shorter cascodes (0.5 um) raised the cell's parasitic pole to 770 MHz and made the small cells lead by up to 100 ps, which cost the solved network 0.1 dB of flatness, so the cascode is 0.8 um long (pole 375 MHz).
+The cost is noise. A current source's noise rises as its saturation voltage falls at a fixed resistor drop, and the top sources now run with less voltage. The cell's noise factor went from 3.97 to 4.26 at slow_hot (range 0, ``make crossings``) and from 4.17 to 4.50 at tt (``make design``), and the cascode's larger drain moved the output capacitance from 17.6 fF to 66 fF per unit of k, which the design solve takes up. Shorter cascodes (0.5 um) raised the cell's parasitic pole to 770 MHz and made the small cells lead by up to 100 ps, which cost the solved network 0.1 dB of flatness, so the cascode is 0.8 um long (pole 375 MHz).
