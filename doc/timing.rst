@@ -30,3 +30,6 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
 With the equaliser drawn, every channel bench simulates its extraction, about 15,000 capacitors and 800 devices. One response run at tt (trim search and final AC) took 218 s with the default solver and 147 s with ``.options klu``, run side by side on copies of the same deck, with the same trim gains to four digits. The channel benches therefore select KLU, except the noise bench, because KLU breaks ``.noise``.
 
 The operating point is the cost: every point needs gmin stepping, and at the slow corner each one takes about 8 s even with the shunt option. One channel operating point and AC is over its budget by a factor of six, and the trim search's six AC runs repeat it in every bench. The whole CI run is over its 30 min aim by 5 to 11.5 min: each of the model bench's six runs took 4 to 5.5 min (file times of the run's model folders, beside other benches), as it runs the channel, the cell benches and 16 mismatch samples before the model. Longer sweeps (``make crossings``) stay outside CI.
+
+The clean-clone run of commit 8a11c2a (the headroom cell, the noise solve and the four new THD points) ran beside ``make crossings`` on two cores for its first 35 minutes. After 55 minutes it had finished the tests, the layout, the response and psrr benches and most thd runs of the dontdroop configuration, so it takes well over the 40 minutes of the earlier tree. Its whole time was not recorded.
+
