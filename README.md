@@ -26,10 +26,11 @@ The figures below come from a `.ci/run` of commit 8a11c2a in a clean clone with 
 | flatness with the DAC sinc | ±0.6 dB | 0.333 / 0.359 dB | 0.353 / 0.363 dB | 0.247 / 0.272 dB | schematic, equaliser extracted |
 | stopband, 2.5 fb to 100 MHz | 30 dB min | 36.3 / 35.0 dB | 33.5 / 32.1 dB | 34.3 / 32.9 dB | schematic, equaliser extracted |
 | PSRR, DC to fb, worst of 16 mismatch samples | 40 dB min | 43.93 / 42.73 dB | | | schematic, equaliser extracted |
-| THD, 1 Vpp out (levelled), 1 MHz | -40 dB max | -47.3 / -52.4 dB | -46.1 / -51.0 dB (code 14) | fast 13.5 not finished / -54.9 dB | schematic, equaliser extracted |
+| THD, 1 Vpp out (levelled), 1 MHz | -40 dB max | -47.3 / -52.4 dB | -46.1 / -51.0 dB (code 14) | -49.9 / -54.9 dB | schematic, equaliser extracted |
+| power, 27 MS/s | 16 mW max | 15.23 mW | | | schematic, equaliser extracted |
 | noise, 1 kHz to fb, slow corner at 85 C | 250 µV max | | 245.34 / 241.79 µV (code 14) | | schematic, equaliser extracted (the same in the clean-clone run and in `signoff sim signoff/dontdroop.toml noise --corner slow --at temp=85` on commit 8a11c2a) |
 
-The noise row is met, 4.7 µV under its limit and above the 240 µV that the design aimed at. The own THD rows at other points, and the rows job, power, stability, startup, model_agreement, the own rows and the equaliser's own configuration (signoff/equaliser.toml) had not finished in that run when this page was written, so their figures are not given here. The same commit's DRC and LVS of the drawn equaliser passed (`signoff run signoff/equaliser.toml --only drc,lvs`, 425,170 µm²). Earlier runs of the same cell gave, on the solve before the last: THD -53.8 / -58.2 dB at the slow corner and 85 C (code 14, thd bench before the level check), CMFB phase margins of 53.7 deg and more at the slow corner, start-up from zero current in 0.14 µs and a range change settling in 1.07 µs at the slow corner, and trim steps of 2.57 to 4.21% at the fast corner. With one unit of k at 163 µS and the levels of the old solve the power bench read 15.33 mW at tt, 27 MS/s.
+The noise row is met, 4.7 µV under its limit and above the 240 µV that the design aimed at. The own THD rows at other points, and the rows job, stability, startup, model_agreement, the own rows and the equaliser's own configuration (signoff/equaliser.toml) had not finished in that run when this page was written, so their figures are not given here. The same commit's DRC and LVS of the drawn equaliser passed (`signoff run signoff/equaliser.toml --only drc,lvs`, 425,170 µm²). Earlier runs of the same cell gave, on the solve before the last: THD -53.8 / -58.2 dB at the slow corner and 85 C (code 14, thd bench before the level check), CMFB phase margins of 53.7 deg and more at the slow corner, start-up from zero current in 0.14 µs and a range change settling in 1.07 µs at the slow corner, and trim steps of 2.57 to 4.21% at the fast corner.
 
 The cell's own bench (`make crossings`, schematic) holds every current source and cascode at least 60.1 mV above saturation with its outputs at vcm ± 0.25 V at every crossing, at the code that the channel trims to there and the next (doc/crossings.rst). The datasheet, doc/datasheet.rst, and its plots still give the figures of the earlier design (commit 320ff81) and have not been brought to this one.
 
