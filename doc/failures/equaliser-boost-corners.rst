@@ -1,0 +1,20 @@
+The equaliser's boost fell out of its row at the slow and fast corners
+=====================================================================
+
+After the headroom cell (doc/failures/cascode-headroom.rst) and the noise solve, the equaliser_boost row of signoff/equaliser.toml (2.22 to 2.82 dB, the gain of the extracted equaliser at fb against fb/10 in the trimmed channel) read 2.5616 / 2.4914 dB at tt, 2.1604 / 2.0904 dB at slow and 2.3909 / 2.0889 dB at fast (13.5 / 27 MS/s, ``signoff sim signoff/equaliser.toml boost --corner X`` on commit 822c9d2, extracted equaliser). The channel's flatness still held (0.363 dB at most), but at both corners the equaliser gave about 0.4 dB less at fb than at tt, and the channel fell short of the DAC's droop there (0.73 dB at slow, 27 MS/s).
+
+What was run to find the cause, all at 27 MS/s on the boost deck with its sweep widened (scratch decks, not committed):
+
+- tt at fixed codes: code 4 2.45 dB, code 7 2.49 dB, code 10 1.81 dB. Three codes are 10% of G. Shifting the tt curve by 10% in frequency gives 2.10 dB up and 3.03 dB down, so the equaliser moves faster than its G above code 7 and loses Q below it (its peak fell from 7.4 to 6.6 dB at code 4).
+- tt at code 7 with one corner library changed: cap wcs 2.88 dB, res bcs 2.04 dB, res wcs 2.98 dB. Retrimmed: cap wcs alone trims to code 10 and reads 2.14 dB; ss, 3.0 V, -20 C with typical caps trims to 10 and reads 2.17 dB; tt transistors with res and cap wcs trim to 13 and read 2.31 dB; ff, 3.6 V, 85 C with typical caps trims to 4 and reads 2.06 dB; tt transistors with res and cap bcs trim to 2 and read 2.06 dB.
+- One cell at tt, range 1, G(20 MHz)/G(0): k = 0.32 reads 1.143 at +13.9 degrees at code 2, 1.065 at +11.0 degrees at code 7 and 1.057 at +8.0 degrees at code 14; k = 1 reads 1.007 at -2.4, 1.000 at -3.1 and 1.003 at -2.6 degrees.
+- The design model's split of each node's capacitance: cap_cmim (drawn and the cmfb's feedforward) is 41% of v2 and 39% of the output before the 2 pF load, against 83 to 92% on the ladder's nodes. In the model, cap_cmim at ±10% with G retrimmed moves the boost by -0.11 to +0.26 dB, less than the transistors do, because the model's G(f) of each k is measured at one code.
+
+Cause: the equaliser tracks the ladder's trim less well than the channel needs on two counts. Its nodes v2 and out are mostly the cells' own and the wiring's capacitance, which follow neither cap_cmim nor the code, and the headroom cell's larger cascode drains (66 fF per unit of k against 17.6 fF) made them more so. And the resonator's small cells (k of 0.32 and 0.41) lead by an amount that moves with the code, since the long rppd branches of their degeneration carry their own capacitance (doc/failures/small-cells-lead.rst). Both move the boost down, one at high codes and the other at low codes.
+
+Attempts:
+
+1. Narrowing the fixed degeneration resistor of a cell below k = 1 (width 2 um times k, length kept) lowers the lead of k = 0.32 at 20 MHz to 10.1, 7.4 and 5.0 degrees at codes 2, 7 and 14: the trim branches, which stay at the minimum width, carry most of the lead. Not kept, as it left most of the spread and changes every small cell's matching.
+2. Centring: the design solve raises k_e5, the zero's injection, until the solved equaliser's boost stands 0.2 dB above the solve's (BOOST_CENTRE_DB in dontdroop/design.py, 1.0526 to 1.0800). This is kept. The boost reads 2.7769 / 2.6989 dB at tt, 2.3690 / 2.2951 dB at slow and 2.5943 / 2.2819 dB at fast (``signoff sim signoff/equaliser.toml boost --corner X``, extracted, after ``make layout``), all within 2.22 to 2.82 dB, with 0.04 dB to spare at tt, 13.5 MS/s and 0.06 dB at fast, 27 MS/s. The response bench (schematic ladder, extracted equaliser) reads flatness 0.257 / 0.287 dB at slow (was 0.353 / 0.363), 0.289 / 0.253 dB at fast and 0.334 / 0.303 dB at fast, -20 C, trim codes 14, 2 and 1.
+
+The spread itself, about 0.4 dB over the corners, is unchanged; reducing it needs more cap_cmim on v2 and the output, or trim branches whose capacitance does not grow as 1/k.
