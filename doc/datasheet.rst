@@ -3,7 +3,7 @@ dontdroop video reconstruction filter
 
 dontdroop is a fully balanced gm-C reconstruction filter for the analog output of a video DAC on IHP SG13G2, built from sg13_hv devices. A third-order elliptic ladder removes the DAC images, and a second-order sinc(x) equaliser restores the zero-order-hold droop of 2.52 dB at the band edge, so that the DAC and the filter together stay within ±0.6 dB of their mid-value up to the band edge. The range pin selects 13.5 MS/s with a 5.5 MHz band or 27 MS/s with an 11 MHz band. Both ranges keep fs/fb = 2.4545, so one normalised design serves both and the range pin doubles every transconductance.
 
-Every transconductance is one source-degenerated cell with folded-cascode loads and its own common-mode feedback, scaled by its parameter k. A constant-gm bias on rppd sets the cells' current, so the frequency scale follows the RC product of rppd and cap_cmim alone. The 4-bit trim switches the bias core's resistor and every cell's degeneration together, in steps of 3.3% of nominal G, and removes the process and temperature spread of that product. The nominal G lies between codes 6 and 7. The equaliser is H(s) = (s² + a·s + c)/(s² + b·s + c), fitted to 1/sinc with its pole Q bounded at 1.1 (f0 = 1.61 fb, Qp = 1.10, Qz = 0.668). Its capacitors, ratios and phase-lead resistors are solved from the measured cell, so that the transistor-level response equals the ideal cascade with the cells' parasitic pole, the output pole and the load absorbed. The equaliser follows section 2.3.2 of "Investigation of Monolithic Transconductor-Capacitor Video-Filters" (F. Dudek, PhD thesis, Staffordshire University, 1999).
+Every transconductance is one source-degenerated cell with folded-cascode loads and its own common-mode feedback, scaled by its parameter k. A constant-gm bias on rppd sets the cells' current, so the frequency scale follows the RC product of rppd and cap_cmim alone. The 4-bit trim switches the bias core's resistor and every cell's degeneration together, in steps of 3.3% of nominal G, and removes the process and temperature spread of that product. The nominal G lies between codes 7 and 8. The equaliser is H(s) = (s² + a·s + c)/(s² + b·s + c), fitted to 1/sinc with its pole Q bounded at 1.1 (f0 = 1.61 fb, Qp = 1.10, Qz = 0.668). Its capacitors, ratios and phase-lead resistors are solved from the measured cell, so that the transistor-level response equals the ideal cascade with the cells' parasitic pole, the output pole and the load absorbed. The equaliser follows section 2.3.2 of "Investigation of Monolithic Transconductor-Capacitor Video-Filters" (F. Dudek, PhD thesis, Staffordshire University, 1999).
 
 Block diagram
 -------------

@@ -16,7 +16,7 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
 from . import fit, ideal
 
@@ -142,13 +142,6 @@ BUDGET_TOLERANCE = 0.001
 # LEVEL_FLATNESS_DB of the start's.
 LEVEL_STEPS = (1.0, 0.5, 0.0)
 LEVEL_FLATNESS_DB = 0.01
-
-# The drawn equaliser's boost at fb in the trimmed channel falls by about 0.4 dB at both the slow
-# and the fast corner, where the small cells' lead moves with the trim code and v2 and the output
-# are mostly parasitic (doc/failures/equaliser-boost-corners.rst). The solve therefore raises
-# k_e5, the zero's injection, until the boost stands this much above the solved network's, which
-# centres the corners' spread on the fit's boost.
-BOOST_CENTRE_DB = 0.2
 
 
 @dataclass(frozen=True)
@@ -810,26 +803,6 @@ def solve(cell, coefficients=None, choose_levels=True):
             "noise_after": {"power": kept.power, "k": kept.written}}
 
 
-def equaliser_boost_db(values, cell, range_bit):
-    """Gain of the equaliser, output over n3, at fb against fb/10."""
-    fb = BAND_EDGE_HZ[range_bit]
-    voltages = node_voltages(np.array([fb / 10, fb]), values, cell, range_bit)
-    transfer = voltages["out"] / voltages["n3"]
-    return float(20 * np.log10(abs(transfer[1]) / abs(transfer[0])))
-
-
-def centre_boost(values, cell, rise_db=BOOST_CENTRE_DB):
-    """Values with k_e5 raised until the equaliser's boost, the mean of the two ranges, stands
-    rise_db above that of values."""
-    def mean_boost(factor):
-        trial = {**values, "k_e5": values["k_e5"] * factor}
-        return sum(equaliser_boost_db(trial, cell, range_bit) for range_bit in BAND_EDGE_HZ) / len(BAND_EDGE_HZ)
-
-    start = mean_boost(1.0)
-    factor = brentq(lambda factor: mean_boost(factor) - start - rise_db, 0.8, 1.25, xtol=1e-6)
-    return {**values, "k_e5": values["k_e5"] * factor}
-
-
 def trim_gain_db(values, cell, range_bit):
     """Gain at 1.5 fb against fb/10 of the solved network, which the trim search aims at, since the
     small cells' lead makes the two ranges differ from the ideal cascade by a few tenths of a dB."""
@@ -902,7 +875,7 @@ def noise_lines(values, cell):
     equaliser = [name for name, *_ in CELLS if name not in ladder]
     lines.append(f"G-units of {G_TARGET * 1e6:.0f} uS, k_el at half: ladder {g_units(values, cell, ladder):.2f}, "
                  f"equaliser {g_units(values, cell, equaliser):.2f}, total {g_units(values, cell):.2f} "
-                 f"against a budget of {G_UNIT_BUDGET:.2f}, which the levels hold to {100 * BUDGET_TOLERANCE:g}% before the boost is centred; projected power at tt {projected_power_w(values, cell) * 1e3:.2f} mW "
+                 f"against a budget of {G_UNIT_BUDGET:.2f}, held to {100 * BUDGET_TOLERANCE:g}%; projected power at tt {projected_power_w(values, cell) * 1e3:.2f} mW "
                  f"({SUPPLY_PER_G:.2f} uA/uS and {BIAS_SUPPLY * 1e3:.2f} mA for the cmfb and bias at {TYPICAL_VDD:.1f} V)")
     return lines
 
@@ -931,9 +904,6 @@ def write_param(values, cell, coefficients, source, stream):
         print(f"* {line}", file=stream)
     print(f"* equaliser fit f0 {coefficients.f0_over_fb:.4f} fb, Qp {coefficients.q_pole:.3f}, "
           f"Qz {coefficients.q_zero:.4f}, error {coefficients.error_db:.3f} dB", file=stream)
-    boosts = ", ".join(f"range {range_bit} {equaliser_boost_db(values, cell, range_bit):.3f} dB" for range_bit in (0, 1))
-    print(f"* equaliser boost at fb against fb/10, with k_e5 raised for {BOOST_CENTRE_DB:.2f} dB over the solve's: "
-          f"{boosts}", file=stream)
     for range_bit in (0, 1):
         flatness = flatness_residual_db(values, cell, coefficients, range_bit)
         peaks = ", ".join(f"{node} {peak:.2f}" for node, peak in node_peaks(values, cell, range_bit).items())
@@ -986,7 +956,7 @@ def main(argv=None):
     else:
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
     coefficients = fit.COEFFICIENTS
-    values = centre_boost(solve(cell, coefficients), cell)
+    values = solve(cell, coefficients)
     if arguments.cell:
         drawn = drawn_units(arguments.equaliser)
         if values["equaliser_units"] != drawn:

@@ -476,30 +476,3 @@ def test_write_param_prints_the_noise_split_and_the_power(chosen, coefficients):
     budget = next(line for line in lines if line.startswith("* G-units"))
     assert f"budget of {design.G_UNIT_BUDGET:.2f}" in budget
     assert re.search(r"projected power at tt \d+\.\d\d mW", budget)
-
-
-def test_centre_boost_raises_the_boost_by_its_amount_through_k_e5_alone(chosen):
-    cell = design.ideal_cell(200e-6)
-    centred = design.centre_boost(chosen, cell, rise_db=0.2)
-    changed = [name for name, *_ in design.CELLS if centred[name] != chosen[name]]
-    assert changed == ["k_e5"]
-    for range_bit in design.BAND_EDGE_HZ:
-        rise = design.equaliser_boost_db(centred, cell, range_bit) - design.equaliser_boost_db(chosen, cell, range_bit)
-        assert 0.15 < rise < 0.25
-    mean = sum(design.equaliser_boost_db(centred, cell, r) - design.equaliser_boost_db(chosen, cell, r)
-               for r in design.BAND_EDGE_HZ) / 2
-    assert mean == pytest.approx(0.2, abs=0.005)
-    lowered = design.centre_boost(chosen, cell, rise_db=-0.2)
-    assert lowered["k_e5"] < chosen["k_e5"] < centred["k_e5"]
-
-
-def test_equaliser_boost_of_ideal_cells_lies_near_the_fits(chosen, coefficients):
-    # output over n3 at fb against fb/10; the solve fits the whole cascade, so the equaliser alone
-    # may stand a few tenths of a dB off the fitted equaliser (2.49 dB)
-    for range_bit, fb in design.BAND_EDGE_HZ.items():
-        freq = np.array([fb / 10, fb])
-        fitted = ideal.equaliser(freq, fb, coefficients)
-        fit_boost = 20 * np.log10(abs(fitted[1]) / abs(fitted[0]))
-        assert 2.3 < fit_boost < 2.7
-        boost = design.equaliser_boost_db(chosen, design.ideal_cell(200e-6), range_bit)
-        assert abs(boost - fit_boost) < 0.4

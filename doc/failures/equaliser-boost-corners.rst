@@ -14,7 +14,8 @@ Cause: the equaliser tracks the ladder's trim less well than the channel needs o
 
 Attempts:
 
-1. Narrowing the fixed degeneration resistor of a cell below k = 1 (width 2 um times k, length kept) lowers the lead of k = 0.32 at 20 MHz to 10.1, 7.4 and 5.0 degrees at codes 2, 7 and 14: the trim branches, which stay at the minimum width, carry most of the lead. Not kept, as it left most of the spread and changes every small cell's matching.
-2. Centring: the design solve raises k_e5, the zero's injection, until the solved equaliser's boost stands 0.2 dB above the solve's (BOOST_CENTRE_DB in dontdroop/design.py, 1.0526 to 1.0800). This is kept. The boost reads 2.7769 / 2.6989 dB at tt, 2.3690 / 2.2951 dB at slow and 2.5943 / 2.2819 dB at fast (``signoff sim signoff/equaliser.toml boost --corner X``, extracted, after ``make layout``), all within 2.22 to 2.82 dB, with 0.04 dB to spare at tt, 13.5 MS/s and 0.06 dB at fast, 27 MS/s. The response bench (schematic ladder, extracted equaliser) reads flatness 0.257 / 0.287 dB at slow (was 0.353 / 0.363), 0.289 / 0.253 dB at fast and 0.334 / 0.303 dB at fast, -20 C, trim codes 14, 2 and 1.
+1. Narrowing the fixed degeneration resistor of a cell below k = 1 (width 2 um times k, length kept), on one cell at tt: the lead of k = 0.32 at 20 MHz fell to 10.1, 7.4 and 5.0 degrees at codes 2, 7 and 14. The trim branches, which stay at the minimum width, carry most of the lead, so this left most of the spread, and it was not taken further.
+2. Centring by 0.2 dB: the design solve raised k_e5, the zero's injection, until the solved equaliser's boost stood 0.2 dB above the solve's (k_e5 from 1.0526 to 1.0800, commit f3b7f0f). The ``.ci/run`` of that commit in a clean clone met the boost row at every corner (2.7769 / 2.6989 dB at tt, 2.3690 / 2.2951 dB at slow, 2.5943 / 2.2819 dB at fast, extracted) and brought the flatness at slow from 0.353 / 0.363 to 0.257 / 0.287 dB, but the tt channel then stood too high at the band edge: the job rows read 0.4918 / 0.6537 dB at tt against ±0.6 dB, the flatness at tt rose to 0.382 / 0.406 dB and the noise to 247.72 / 244.2 uV. The dontdroop run ended SIGNOFF FAIL on job and job_typical.
+3. Centring by 0.1 dB (k_e5 1.0663): the boost read 2.2799 / 2.2077 dB at slow and 2.5020 / 2.1943 dB at fast (``signoff sim signoff/equaliser.toml boost --corner X``, extracted), still below 2.22 dB at 27 MS/s in both, while the job rows at tt read 0.3992 / 0.5638 dB (``signoff sim signoff/dontdroop.toml job --corner tt``).
 
-The spread itself, about 0.4 dB over the corners, is unchanged; reducing it needs more cap_cmim on v2 and the output, or trim branches whose capacitance does not grow as 1/k.
+The job row at tt and the boost row at slow and fast pull the boost at fb in opposite directions by more than the 0.6 dB window of the boost row allows, so no single nominal meets both. The design stays at the solve of commit 822c9d2 (no centring), whose clean-clone ``.ci/run`` ended SIGNOFF PASS for dontdroop, and the boost row stands in signoff/pending with its best figure. Meeting it needs a smaller spread, about 0.4 dB over the corners now: more cap_cmim on v2 and the output against the cells' and the wiring's capacitance, or trim branches whose capacitance does not grow as 1/k.
