@@ -119,6 +119,13 @@ Runs and misses
 
 The run recorded below is partial. The transconductor bench ran at all seven crossings, and the cmfb, bias and startup benches at slow_mos_cold and fast_hot_low_supply. ``make crossings`` was stopped before the cmfb, bias and startup benches at the other five crossings, before the response bench at any crossing and before the thd bench at slow_hot, fast_hot_low_supply, fast_cold_low_supply and slow_mos_cold, because the clean-clone CI run of the same commit had to finish within the working session and the two shared the machine's cores. Those benches were not run on the present cell at the crossings. The channel at slow, 85 C (the slow_hot crossing) and at fast, 3.0 V, 85 C (ff at the lowest supply, fast_hot_low_supply) is held in CI instead by the rows thd_hot_slow, thd_hot_fast_low_supply and noise, and the response at fast process and -20 C by flatness_cold_fast and stopband_cold_fast. The README records their figures.
 
+The response and thd benches were then run at five and three of the crossings on commit eabb958, whose circuits are those of the recorded run (``make build/crossings/CROSSING/BENCH/status``, schematic ladder and bias, extracted equaliser; read from each run's post.log and run.log, not written into the generated section below, because the session ended before the runs did). Each bench also runs the points at which the own rows place it (temp = -20 C for flatness_cold_fast), and those points are not given here. At the crossing's own temperature and supply:
+
+- response, flatness / stopband at 13.5 / 27 MS/s: slow_hot 0.3738 / 0.4099 dB and 37.03 / 35.19 dB (code 14); fast_hot_low_supply 0.2962 / 0.3464 dB and 36.66 / 35.00 dB (code 2); fast_cold_low_supply 0.3434 / 0.2872 dB and 37.94 / 31.85 dB (codes 1 / 2); fast_cold 0.2905 / 0.3092 dB and 35.41 / 34.35 dB (code 1); slow_mos_cold 0.3375 / 0.3627 dB and 33.45 / 35.96 dB (codes 8 / 7). Every code lies within 1 to 14.
+- thd at 1 Vpp levelled output: slow_hot -52.53 / -57.09 dB (0.998 / 0.999 Vpp, code 14); fast_hot_low_supply -48.63 / -53.67 dB (0.998 / 0.999 Vpp, code 2); fast_cold_low_supply -47.82 dB at 27 MS/s (0.998 Vpp, code 2).
+
+Not run at the crossings: the response bench at slow_mos_fast_passives and fast_mos_slow_passives, the thd bench at slow_mos_cold, the thd bench at fast_cold_low_supply 13.5 MS/s, which had not finished, and the cmfb, bias and startup benches at five crossings, all for lack of time in the working session.
+
 The cell misses two of its own budgets, while the rows that they serve are met in CI.
 
 - HD3 at 0.5 V peak is -40.6 dB at fast_cold_low_supply and -41.7 dB at slow_mos_cold (range 1) against the cell budget of at most -42 dB.
