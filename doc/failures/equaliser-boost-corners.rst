@@ -10,11 +10,11 @@ What was run to find the cause, all at 27 MS/s on the boost deck with its sweep 
 - One cell at tt, range 1, G(20 MHz)/G(0): k = 0.32 reads 1.143 at +13.9 degrees at code 2, 1.065 at +11.0 degrees at code 7 and 1.057 at +8.0 degrees at code 14; k = 1 reads 1.007 at -2.4, 1.000 at -3.1 and 1.003 at -2.6 degrees.
 - The design model's split of each node's capacitance: cap_cmim (drawn and the cmfb's feedforward) is 41% of v2 and 39% of the output before the 2 pF load, against 83 to 92% on the ladder's nodes. In the model, cap_cmim at ±10% with G retrimmed moves the boost by -0.11 to +0.26 dB, less than the transistors do, because the model's G(f) of each k is measured at one code.
 
-Cause: the equaliser tracks the ladder's trim less well than the channel needs on two counts. Its nodes v2 and out are mostly the cells' own and the wiring's capacitance, which follow neither cap_cmim nor the code, and the headroom cell's larger cascode drains (66 fF per unit of k against 17.6 fF) made them more so. And the resonator's small cells (k of 0.32 and 0.41) lead by an amount that moves with the code, since the long rppd branches of their degeneration carry their own capacitance (doc/failures/small-cells-lead.rst). Both move the boost down, one at high codes and the other at low codes.
+Cause: the equaliser tracks the ladder's trim less well than the channel needs on two counts. Its nodes v2 and out are mostly the cells' own and the wiring's capacitance, which follow neither cap_cmim nor the code, and the headroom cell's larger cascode drains (66 fF per unit of k against 17.6 fF) made them more so. And the resonator's small cells (k of 0.32 and 0.41) have a phase lead that moves with the code, since the long rppd branches of their degeneration carry their own capacitance (doc/failures/small-cells-lead.rst). Both move the boost down, one at high codes and the other at low codes.
 
 Attempts:
 
-1. Narrowing the fixed degeneration resistor of a cell below k = 1 (width 2 um times k, length kept), on one cell at tt: the lead of k = 0.32 at 20 MHz fell to 10.1, 7.4 and 5.0 degrees at codes 2, 7 and 14. The trim branches, which stay at the minimum width, carry most of the lead, so this left most of the spread, and it was not taken further.
+1. Narrowing the fixed degeneration resistor of a cell below k = 1 (width 2 um times k, length kept), on one cell at tt: the phase lead of k = 0.32 at 20 MHz fell to 10.1, 7.4 and 5.0 degrees at codes 2, 7 and 14. The trim branches, which stay at the minimum width, carry most of the phase lead, so this left most of the spread, and it was not taken further.
 2. Centring by 0.2 dB: the design solve raised k_e5, the zero's injection, until the solved equaliser's boost stood 0.2 dB above the solve's (k_e5 from 1.0526 to 1.0800, commit f3b7f0f). The ``.ci/run`` of that commit in a clean clone met the boost row at every corner (2.7769 / 2.6989 dB at tt, 2.3690 / 2.2951 dB at slow, 2.5943 / 2.2819 dB at fast, extracted) and brought the flatness at slow from 0.353 / 0.363 to 0.257 / 0.287 dB, but the tt channel then stood too high at the band edge: the job rows read 0.4918 / 0.6537 dB at tt against ±0.6 dB, the flatness at tt rose to 0.382 / 0.406 dB and the noise to 247.72 / 244.2 uV. The dontdroop run ended SIGNOFF FAIL on job and job_typical.
 3. Centring by 0.1 dB (k_e5 1.0663): the boost read 2.2799 / 2.2077 dB at slow and 2.5020 / 2.1943 dB at fast (``signoff sim signoff/equaliser.toml boost --corner X``, extracted), still below 2.22 dB at 27 MS/s in both, while the job rows at tt read 0.3992 / 0.5638 dB (``signoff sim signoff/dontdroop.toml job --corner tt``).
 
