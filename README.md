@@ -30,7 +30,7 @@ The figures below come from a `.ci/run` of commit 8a11c2a in a clean clone with 
 | power, 27 MS/s | 16 mW max | 15.23 mW | | | schematic, equaliser extracted |
 | noise, 1 kHz to fb, slow corner at 85 C | 250 µV max | | 245.34 / 241.79 µV (code 14) | | schematic, equaliser extracted (the same in the clean-clone run and in `signoff sim signoff/dontdroop.toml noise --corner slow --at temp=85` on commit 8a11c2a) |
 
-The noise row is met, 4.7 µV under its limit and above the 240 µV that the design aimed at. The project's CI ran `.ci/run` whole on commit 822c9d2, whose circuits are those of 8a11c2a: the dontdroop configuration ended SIGNOFF PASS (every row met, both planted faults caught), and the equaliser's configuration passed DRC, LVS, extraction and its planted fault but missed its own boost row, 2.0889 dB at fast, 27 MS/s against 2.22 dB, with 3 of its 6 values outside (slow 2.1604 / 2.0904 dB, fast 2.3909 / 2.0889 dB, tt 2.5616 / 2.4914 dB in `signoff sim signoff/equaliser.toml boost --corner X` on the same circuits). The figures of the other rows in that CI run are not given here, as only its verdicts were read. The boost falls about 0.4 dB at both corners, because v2 and the output are mostly cell and wiring capacitance and the small cells' phase lead moves with the trim code. Raising the nominal boost by 0.2 dB met the row but took the job row to 0.6537 dB at tt, 27 MS/s (a clean-clone `.ci/run` of commit f3b7f0f), and 0.1 dB left 27 MS/s at 2.19 to 2.21 dB, so the row stands in signoff/pending with its best figure and the design stays without the centring (doc/failures/equaliser-boost-corners.rst). The equaliser's run therefore ends SIGNOFF OPEN, which is not a sign-off. The same commit's DRC and LVS of the drawn equaliser passed (`signoff run signoff/equaliser.toml --only drc,lvs`, 425,170 µm²). Earlier runs of the same cell gave, on the solve before the last: THD -53.8 / -58.2 dB at the slow corner and 85 C (code 14, thd bench before the level check), CMFB phase margins of 53.7 deg and more at the slow corner, start-up from zero current in 0.14 µs and a range change settling in 1.07 µs at the slow corner, and trim steps of 2.57 to 4.21% at the fast corner.
+The noise row is met, 4.7 µV under its limit and above the 240 µV that the design aimed at. The project's CI ran `.ci/run` whole on commit 822c9d2, whose circuits are those of 8a11c2a: the dontdroop configuration ended SIGNOFF PASS (every row met, both planted faults caught), and the equaliser's configuration passed DRC, LVS, extraction and its planted fault but missed its own boost row at slow and at fast, 27 MS/s (2.0889 dB at worst against 2.22 dB). The figures of the other rows in that CI run are not given here, as only its verdicts were read. Three recorded attempts did not meet the boost row without taking the job row over at tt, so it stands in signoff/pending with its best figure, and doc/failures/equaliser-boost-corners.rst gives the cause, the attempts and their runs. The equaliser's run therefore ends SIGNOFF OPEN, which is not a sign-off. The same commit's DRC and LVS of the drawn equaliser passed (`signoff run signoff/equaliser.toml --only drc,lvs`, 425,170 µm²). Earlier runs of the same cell gave, on the solve before the last: THD -53.8 / -58.2 dB at the slow corner and 85 C (code 14, thd bench before the level check), CMFB phase margins of 53.7 deg and more at the slow corner, start-up from zero current in 0.14 µs and a range change settling in 1.07 µs at the slow corner, and trim steps of 2.57 to 4.21% at the fast corner.
 
 The cell's own bench (`make crossings`, schematic) holds every current source and cascode at least 60.1 mV above saturation with its outputs at vcm ± 0.25 V at every crossing, at the code that the channel trims to there and the next (doc/crossings.rst). The datasheet, doc/datasheet.rst, and its plots still give the figures of the earlier design (commit 320ff81) and have not been brought to this one.
 
