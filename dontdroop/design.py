@@ -16,9 +16,8 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import least_squares
 
-from . import fit, ideal
+from . import ideal
 
 BAND_EDGE_HZ = {0: 5.5e6, 1: 11e6}
 SOURCE_CONDUCTANCE = 1 / 1e3
@@ -221,6 +220,52 @@ def subcircuit(lines, name, path):
         if lines[number].lower().startswith(".ends"):
             return lines[starts[0] + 1:number]
     raise ValueError(f"{path}: subcircuit {name} has no .ends")
+
+
+# scale letters of a SPICE number, the longest first
+SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?!\w)")
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)")
+FUNCTIONS = {"max": max, "min": min, "sqrt": math.sqrt, "abs": abs}
+
+
+def spice_value(text, scope, path):
+    """A SPICE number or expression, quoted or in braces, over the parameters in scope (lower-case
+    names to values); max, min, sqrt and abs are known."""
+    expression = NUMBER.sub(lambda match: repr(float(match[1]) * SCALES.get(match[2] or "", 1.0)),
+                            text.strip("'{}").lower())
+    if not re.fullmatch(r"[\w.+\-*/(), ]+", expression) or "__" in expression:
+        raise ValueError(f"{path}: cannot read '{text}'")
+    try:
+        value = eval(expression, {"__builtins__": {}}, {**FUNCTIONS, **scope})
+    except (NameError, SyntaxError, TypeError, ZeroDivisionError) as error:
+        raise ValueError(f"{path}: cannot evaluate '{text}': {error}") from None
+    return float(value)
+
+
+def assignments(line):
+    """The name=value pairs of a netlist line, names in lower case and values as written."""
+    return [(name.lower(), value) for name, value in ASSIGNMENT.findall(line)]
+
+
+def parameters(lines, scope, path):
+    """scope with the .param lines among lines added in order, each over those before it."""
+    scope = dict(scope)
+    for line in lines:
+        if line.lower().startswith(".param"):
+            for name, text in assignments(line):
+                scope[name] = spice_value(text, scope, path)
+    return scope
+
+
+def subcircuit_header(lines, name, path):
+    """Ports and default parameters (unevaluated) of one subcircuit's .subckt line."""
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            return [word for word in words[2:] if "=" not in word], dict(assignments(line))
+    raise ValueError(f"{path}: no .subckt {name}")
 
 
 def wire_loads(cell):
@@ -599,6 +644,8 @@ def solve_scaled(cell, coefficients, scales, levels=None, guess=None, units=None
     def residuals(x):
         return np.concatenate([_residuals(unpack(x), cell, coefficients), 0.02 * (x - 1)])
 
+    from scipy.optimize import least_squares
+
     result = least_squares(residuals, relative, bounds=(0.5, 1.5), x_scale=1.0, max_nfev=400)
     if not result.success:
         raise RuntimeError(f"design solve failed: {result.message}")
@@ -760,6 +807,8 @@ def solve(cell, coefficients=None, choose_levels=True):
     """Element values of a settled design: swings at SWING_TARGET, and unless choose_levels is
     false, the quietest of the levels tried from the square-root rule's back to the swing
     scaling's, within G_UNIT_BUDGET, with the equaliser's capacitors in whole units."""
+    from . import fit
+
     coefficients = coefficients or fit.COEFFICIENTS
 
     def hold(values, power, written):
@@ -955,6 +1004,8 @@ def main(argv=None):
                        "`signoff extract signoff/equaliser.toml equaliser`")
     else:
         cell, origin = ideal_cell(arguments.ideal_g_us * 1e-6), f"ideal cells of {arguments.ideal_g_us:g} uS"
+    from . import fit
+
     coefficients = fit.COEFFICIENTS
     values = solve(cell, coefficients)
     if arguments.cell:

@@ -261,6 +261,42 @@ def test_drawn_units_match_the_equaliser_schematic(tmp_path):
         design.drawn_units(tmp_path / "none.spice")
 
 
+def test_spice_value_reads_scale_letters_and_expressions():
+    scope = {"k": 0.5, "rsheet": 260.0, "wpair": 32e-6}
+    assert design.spice_value("12.4k", scope, "x") == pytest.approx(12.4e3)
+    assert design.spice_value("2meg", scope, "x") == pytest.approx(2e6)
+    assert design.spice_value("{wpair*k}", scope, "x") == pytest.approx(16e-6)
+    assert design.spice_value("'10k/rsheet*(1u+6n)*max(1/k,1)'", scope, "x") == pytest.approx(10e3 / 260 * 1.006e-6 * 2)
+    assert design.spice_value("{k_e2+k_e4}", {"k_e2": 0.25, "k_e4": 0.5}, "x") == pytest.approx(0.75)
+    with pytest.raises(ValueError, match="cannot evaluate"):
+        design.spice_value("{wide*k}", scope, "x")
+    with pytest.raises(ValueError, match="cannot read"):
+        design.spice_value("{k.__class__}", scope, "x")
+
+
+def test_parameters_and_header_of_the_transconductor():
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    lines = design.read_lines(spice / "transconductor.spice")
+    ports, defaults = design.subcircuit_header(lines, "transconductor", "x")
+    assert ports[:4] == ["inp", "inn", "outp", "outn"] and ports[-2:] == ["vdd", "vss"]
+    assert defaults == {"k": "1"}
+    scope = design.parameters(design.subcircuit(lines, "transconductor", "x"), {"k": 2.0}, "x")
+    assert scope["sk"] == 2.0 and scope["lk"] == 1.0
+    assert scope["ldf"] == pytest.approx(12.4e3 / 0.76 / 260 * 2.006e-6)
+    with pytest.raises(ValueError, match="no .subckt cmfb"):
+        design.subcircuit_header(lines, "cmfb", "x")
+
+
+def test_the_readers_need_no_scipy():
+    # the layout runs in KLayout's Python, which has numpy and no scipy
+    import subprocess
+    import sys
+
+    code = "import sys; sys.modules['scipy'] = None; import dontdroop.design"
+    root = Path(__file__).resolve().parents[1]
+    assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0
+
+
 # noise split by node
 
 def isolated(values):
