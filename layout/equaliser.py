@@ -1,40 +1,25 @@
 import argparse
 import math
 import os
-import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from dontdroop.design import assignments, parameters, read_lines, spice_value, subcircuit, subcircuit_header  # noqa: E402
+
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-SCHEMATIC = [ROOT / "spice" / name for name in ("design.param", "transconductor.spice", "cmfb.spice", "equaliser.spice")]
+PARAMETERS = ROOT / "spice/design.param"
+NETLISTS = [ROOT / "spice" / name for name in ("transconductor.spice", "cmfb.spice", "equaliser.spice")]
 
 
 # schematic
-
-SCALE = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?!\w)", re.I)
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)")
-
-
-def evaluate(text, scope):
-    text = NUMBER.sub(lambda m: repr(float(m[1]) * SCALE.get((m[2] or "").lower(), 1)), text.strip("'{}\"").lower())
-    return float(eval(text, {"__builtins__": {}, "max": max, "min": min, "sqrt": math.sqrt, "abs": abs}, scope))
-
-
-@dataclass
-class Subcircuit:
-    ports: list
-    defaults: dict
-    params: list = field(default_factory=list)
-    devices: list = field(default_factory=list)
-
 
 @dataclass
 class Device:
@@ -44,49 +29,36 @@ class Device:
     size: dict
 
 
-def read_schematic(paths):
-    lines = []
-    for path in paths:
-        for line in Path(path).read_text().splitlines():
-            line = line.split(";")[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    top, circuits, inside = [], {}, None
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            inside = circuits[words[1].lower()] = Subcircuit([word for word in words[2:] if "=" not in word], dict(ASSIGNMENT.findall(line)))
-        elif key == ".ends":
-            inside = None
-        elif key == ".param":
-            (inside.params if inside else top).extend(ASSIGNMENT.findall(line))
-        elif inside is not None and key[0] == "x":
-            nodes = ASSIGNMENT.sub("", line).split()[1:]
-            inside.devices.append(Device(key, nodes[-1].lower(), [node.lower() for node in nodes[:-1]], dict(ASSIGNMENT.findall(line))))
-    return top, circuits
+class Schematic:
+    def __init__(self):
+        self.top = parameters(read_lines(PARAMETERS), {}, PARAMETERS)
+        self.lines = {}
+        for path in NETLISTS:
+            for line in read_lines(path):
+                words = line.lower().split()
+                if words[:1] == [".subckt"]:
+                    self.lines[words[1]] = path
+        self.text = {name: read_lines(path) for name, path in self.lines.items()}
 
+    def ports(self, name):
+        return subcircuit_header(self.text[name], name, self.lines[name])[0]
 
-def scope_of(assignments, outer):
-    scope = dict(outer)
-    for name, text in assignments:
-        scope[name.lower()] = evaluate(text, scope)
-    return scope
-
-
-def devices_of(circuits, name, scope):
-    """Devices and instances of a subcircuit, every size and parameter worked out."""
-    scope = scope_of(circuits[name].params, scope)
-    return {device.name: Device(device.name, device.model, device.nodes, {key.lower(): evaluate(text, scope) for key, text in device.size.items()})
-            for device in circuits[name].devices}
-
-
-def instance_scope(circuits, top, name, given):
-    scope = scope_of(top, {})
-    scope.update({key.lower(): evaluate(text, scope) for key, text in circuits[name].defaults.items()})
-    return scope | given
+    def devices(self, name, given=None):
+        """Devices and instances of a subcircuit, every size worked out for the instance's
+        parameters given."""
+        path, text = self.lines[name], self.text[name]
+        defaults = subcircuit_header(text, name, path)[1]
+        scope = {key: spice_value(value, self.top, path) for key, value in defaults.items()}
+        scope.update(given or {})
+        body = subcircuit(text, name, path)
+        scope = parameters(body, {**self.top, **scope}, path)
+        found = {}
+        for line in body:
+            words = [word for word in line.lower().split() if "=" not in word]
+            if words and words[0][0] == "x":
+                size = {key: spice_value(value, scope, path) for key, value in assignments(line)}
+                found[words[0]] = Device(words[0], words[-1], words[1:-1], size)
+        return found
 
 
 # layers and drawing, in nm
@@ -279,13 +251,14 @@ def tap(kind, height, down=False):
     return part((kind + "_tap", height, "down" if down else "up"), build)
 
 
-# assembly: rows of blocks, centred on one axis, with a channel of metal3 tracks between each two
-# rows. A pin reaches its track on metal2 from below or on metal4 from above, so the wires from
-# the two sides never meet. A net in several channels gets a metal5 riser near its pins, and so
-# does every port, whose riser ends in a metal2 pin at the top edge.
+# assembly: rows of blocks centred on the cell's axis, with a channel of metal3 tracks under each
+# row. A pin reaches its track on metal2 from below or on metal4 from above. Nets that leave their
+# channel climb metal5 risers in columns beside the rows, side-1 nets left of the axis and side-2
+# nets at the mirror place right of it; a port's riser ends in a metal2 pin at the top edge.
 
 SPACE = 400
 GAP = 600
+COLUMN = 1500
 WIDE = {"vdd": 1000, "vss": 1000}
 
 
@@ -324,8 +297,8 @@ def width_of(blocks):
 
 
 def placed_row(blocks):
-    """[(trans, block)] from the row's bottom. Where every pin leaves upwards, the blocks line up
-    at the top, next to their channel."""
+    """[(trans, block)] from the row's bottom, centred on x = 0. Where every pin leaves upwards,
+    the blocks line up at the top, next to their channel."""
     found, x = [], -grid(width_of(blocks) / 2)
     height = max(block.part.box.height() for block in blocks)
     upward = all(up != block.flip for block in blocks for *_, up in block.part.pins)
@@ -340,47 +313,87 @@ def placed_row(blocks):
     return found
 
 
-def assemble(name, rows, ports, edge=True, space=SPACE, quiet=()):
-    """The cell and its pins, at the top edge or, with edge False, on the tracks. The tracks of
-    quiet nets keep the wider space, so long signal tracks couple little."""
+def columns(entries, start):
+    """Riser places {net: [x]} from a list of entries, outwards from start: a net alone has a riser
+    on each side; a pair (left, right) has its first net left and its twin at the mirror place; a
+    crossed pair (left, right, "crossed") takes two columns, each net inner on one side and outer
+    on the other."""
+    places, x, last = {}, start, None
+    for entry in entries:
+        group = (entry,) if isinstance(entry, str) else entry[:2]
+        width = max(WIDE.get(net, 200) for net in group)
+        if last is not None:
+            x += (width + last) // 2 + 800
+        if isinstance(entry, str):
+            places[entry] = [-x, x]
+        elif len(entry) == 2:
+            places[entry[0]], places[entry[1]] = [-x], [x]
+        else:
+            outer = x + width + 800
+            places[entry[0]], places[entry[1]] = [-x, outer], [x, -outer]
+            x = outer
+        last = width
+    return places
+
+
+@dataclass
+class Level:
+    nets: list
+    y: int
+    width: int
+    group: int
+    pair: bool
+
+
+def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE):
+    """The cell from its rows and, for each channel from the bottom, its track levels from the
+    bottom: a net, nets that share a level ("outn outp"), or a pair (one, other) on two levels
+    that take the same span. A net listed twice in a channel is a shield beside a pair, joined at
+    its risers. With edge False the ports are labelled on the tracks, not on risers."""
     cell = layout.create_cell(name)
     placed = [placed_row(blocks) for blocks in rows]
+    if len(channels) != len(rows) + 1:
+        raise SystemExit(f"{name}: {len(rows)} rows need {len(rows) + 1} channels, not {len(channels)}")
 
-    def pins_of(index, lift):
+    def pins_of(index):
         for trans, block in placed[index]:
             for x, y, role, up in block.part.pins:
-                point = (db.Trans(0, lift) * trans) * db.Point(x, y)
+                point = trans * db.Point(x, y)
                 yield point.x, point.y, block.nets[role], up != block.flip
 
-    # rows and channels from the bottom up, channel c under row c
-    y, lifts, tracks, stubs, blocked = 0, [], {}, [], []
+    # the nets that reach each channel must be the ones listed
+    reached = []
     for index in range(len(rows) + 1):
-        below = list(pins_of(index - 1, lifts[-1])) if index else []
-        above = list(pins_of(index, 0)) if index < len(rows) else []
+        nets = {net for *_, net, up in pins_of(index - 1) if up} if index else set()
+        nets |= {net for *_, net, up in pins_of(index) if not up} if index < len(rows) else set()
+        listed = [net for level in channels[index] for net in (level.split() if isinstance(level, str) else level)]
+        shields = {net for net in listed if listed.count(net) > 1}
+        if nets - set(listed) or set(listed) - nets - shields:
+            raise SystemExit(f"{name}: channel {index} reaches {sorted(nets)}, and its list gives {listed}")
+        reached.append(nets)
 
-        # tracks of nets reached mostly from below lie low, so the wires to them stay short
-        start, reaching = y, [(net, 0) for _, _, net, up in below if up] + [(net, 1) for _, _, net, up in above if not up]
-        share = {net: sum(side for other, side in reaching if other == net) / sum(other == net for other, _ in reaching) for net, _ in reaching}
-        nets = sorted(share, key=lambda net: (share[net], net))
-        for order, net in enumerate(nets):
-            y += 500 if not order else space if net in quiet or nets[order - 1] in quiet else SPACE
-            tracks[index, net] = y + WIDE.get(net, 200) // 2
-            y += WIDE.get(net, 200)
-        y = max(y + 500, start + 1600) if index else y + 500 * bool(nets)
+    # channels and rows from the bottom up, channel c under row c
+    y, levels, stubs = 0, [], []
+    for index in range(len(rows) + 1):
+        start, found = y, []
+        for group, entry in enumerate(channels[index]):
+            for nets in [entry.split()] if isinstance(entry, str) else [[net] for net in entry]:
+                width = max(WIDE.get(net, 200) for net in nets)
+                y += 500 if not found else space
+                found.append(Level(nets, y + width // 2, width, group, not isinstance(entry, str)))
+                y += width
+        levels.append(found)
+        y = max(y + 500, start + 1600) if index and found else y + 500 * bool(found)
         if index == len(rows):
             break
 
-        # row
-        lifts.append(y)
-        stubs += [(x, py + y, net, up, index + up) for x, py, net, up in pins_of(index, 0)]
+        stubs += [(x, py + y, net, up, index + up) for x, py, net, up in pins_of(index)]
         kinds = {}
         for trans, block in placed[index]:
             trans = db.Trans(0, y) * trans
             cell.insert(db.CellInstArray(block.part.cell.cell_index(), trans))
             box = trans * block.part.box
             kinds[block.part.kind] = kinds.get(block.part.kind, db.Box()) + box
-            if block.part.kind in ("capacitor", "block"):
-                blocked.append(box)
         y = max(box.top for box in kinds.values())
 
         # one thick-oxide area over the transistors, one nwell over the pmos
@@ -391,52 +404,75 @@ def assemble(name, rows, ports, edge=True, space=SPACE, quiet=()):
             cover(cell, NWELL, kinds["pmos"])
     top = y + 1500
 
-    # risers, each near the middle of its net's pins, clear of other risers, of the metal4
-    # wires in the channels where it lands, and of capacitors and blocks
-    risers = {}
-    for net in sorted({net for _, net in tracks}, key=lambda net: (net not in WIDE, net)):
-        levels = [level for (_, other), level in tracks.items() if other == net]
-        rising = edge and net in ports
-        if len(levels) < 2 and not rising:
-            continue
-        low, high = min(levels), top - 500 if rising else max(levels)
+    # risers: every port, every net in more than one channel and every shield
+    boxes = [trans * block.part.box for row in placed for trans, block in row]
+    places = columns(risers, max(max(-box.left, box.right) for box in boxes) + COLUMN)
+    everything = {net for nets in reached for net in nets}
+    needed = {net for net in everything if (edge and net in ports) or sum(net in nets for nets in reached) > 1
+              or any(sum(net in level.nets for level in found) > 1 for found in levels)}
+    if needed != set(places):
+        raise SystemExit(f"{name}: the nets {sorted(needed)} need risers, and the list gives {sorted(places)}")
+
+    # the first level of a net in a channel takes its pins
+    first = {}
+    for channel, found in enumerate(levels):
+        for level in found:
+            for net in level.nets:
+                first.setdefault((channel, net), level.y)
+
+    # tracks: the span of a net's pins, out to its risers on the sides where it has pins (both
+    # risers of a net that has one each side); a pair's two nets take the span of both
+    spans = {}
+    for channel, found in enumerate(levels):
+        for level in found:
+            for net in level.nets:
+                xs = [x for x, _, other, _, landing in stubs if other == net and landing == channel]
+                if first[channel, net] != level.y:
+                    xs = []
+                own = places.get(net, [])
+                if len(own) == 2 and own[0] == -own[1] or not xs:
+                    xs += own
+                else:
+                    xs += [x for x in own if (x < 0) in {pin < 0 for pin in xs}]
+                if not xs:
+                    raise SystemExit(f"{name}: the track of {net} in channel {channel} reaches nothing")
+                spans[channel, net, level.y] = [min(xs), max(xs)]
+        for level in found:
+            if level.pair:
+                group = [(other.nets[0], other.y) for other in found if other.group == level.group]
+                union = [min(spans[channel, net, y][0] for net, y in group), max(spans[channel, net, y][1] for net, y in group)]
+                for net, y in group:
+                    spans[channel, net, y] = list(union)
+        for level in found:
+            ordered = sorted(spans[channel, net, level.y] for net in level.nets)
+            for one, other in zip(ordered, ordered[1:]):
+                if other[0] - one[1] < 290 + SPACE:
+                    raise SystemExit(f"{name}: the nets {level.nets} of channel {channel} overlap on their level")
+            for net in level.nets:
+                left, right = spans[channel, net, level.y]
+                half = level.width // 2
+                rectangle(cell, M3, left - 145, level.y - half, max(right + 145, left + 655), level.y + half)
+
+    # risers
+    for net, xs in places.items():
         width = WIDE.get(net, 200)
-        xs = sorted(x for x, _, other, _, _ in stubs if other == net)
-        landings = {channel for channel, other in tracks if other == net}
-        downward = [x for x, _, _, up, channel in stubs if not up and channel in landings]
-
-        def clear(x):
-            return (all(abs(x - other) >= (width + wide) // 2 + max(400, space) or high < bottom or low > upper
-                        for other, bottom, upper, wide in risers.values())
-                    and all(abs(x - other) >= 550 + width // 2 for other in downward)
-                    and not any(box.left - 600 - width // 2 < x < box.right + 600 + width // 2 and box.bottom < high and box.top > low
-                                for box in blocked))
-
-        middle = grid(xs[len(xs) // 2])
-        x = next((x for step in range(4000) for x in (middle + step * 50, middle - step * 50) if clear(x)), None)
-        if x is None:
-            raise SystemExit(f"{name}: no room for the riser of {net} within 200 um of its pins")
-        risers[net] = (x, low, high, width)
-        rectangle(cell, M5, x - width // 2, low - 145, x + width // 2, high + 145)
-        for level in levels:
-            rectangle(cell, V3, x - 95, level - 95, x + 95, level + 95)
-            rectangle(cell, M4, x - 190, level - 190, x + 190, level + 190)
-            rectangle(cell, V4, x - 95, level - 95, x + 95, level + 95)
-        if rising:
-            stack(cell, x, high, 5)
-
-    # tracks
-    for (channel, net), level in tracks.items():
-        xs = [x for x, _, other, _, landing in stubs if other == net and landing == channel]
-        if net in risers:
-            xs.append(risers[net][0])
-        left, right = min(xs) - 145, max(xs) + 145
-        half = WIDE.get(net, 200) // 2
-        rectangle(cell, M3, left, level - half, max(right, left + 800), level + half)
+        joined = [(y, span) for (channel, other, y), span in spans.items() if other == net]
+        for x in xs:
+            marks = [y for y, (left, right) in joined if left <= x <= right]
+            if not marks:
+                raise SystemExit(f"{name}: the riser of {net} at {x} meets none of its tracks")
+            low, high = min(marks), top - 500 if edge and net in ports else max(marks)
+            rectangle(cell, M5, x - width // 2, low - 145, x + width // 2, high + 145)
+            for y in marks:
+                rectangle(cell, V3, x - 95, y - 95, x + 95, y + 95)
+                rectangle(cell, M4, x - 190, y - 190, x + 190, y + 190)
+                rectangle(cell, V4, x - 95, y - 95, x + 95, y + 95)
+            if edge and net in ports:
+                stack(cell, x, high, 5)
 
     # wires from the pins to the tracks
     for x, y, net, up, channel in stubs:
-        level = tracks[channel, net]
+        level = first[channel, net]
         if up:
             rectangle(cell, M2, x - 100, y, x + 100, level + 145)
             rectangle(cell, V2, x - 95, level - 95, x + 95, level + 95)
@@ -449,10 +485,12 @@ def assemble(name, rows, ports, edge=True, space=SPACE, quiet=()):
             rectangle(cell, V3, x - 95, level - 95, x + 95, level + 95)
 
     if edge:
-        return cell, [(risers[net][0], top - 500, net, True) for net in ports]
-    ends = {net: (min(x for x, _, other, _, landing in stubs if other == net and landing == channel), level)
-            for (channel, net), level in sorted(tracks.items(), reverse=True)}
-    return cell, [(*ends[net], net, True) for net in ports]
+        return cell, [(x, top - 500, net, True) for net in ports for x in places[net]]
+    labels = []
+    for net in ports:
+        channel, level = min((channel, y) for (channel, other), y in first.items() if other == net)
+        labels.append((spans[channel, net, level][0], level, net, True))
+    return cell, labels
 
 
 def labelled(cell, pins, metal=M2):
@@ -463,8 +501,6 @@ def labelled(cell, pins, metal=M2):
 
 def child(cell, pins, nets):
     return Block(Part(cell, cell.bbox(), pins, "block"), nets)
-
-
 # blocks of the schematic; an entry "name:roles" sends those terminals downwards
 
 SPLIT = ("xma1", "xma2", "xmb1", "xmb2")
@@ -481,13 +517,11 @@ def block_of(device, down="", segment=20e-6, pieces=1):
 
 
 def blocks_of(devices, entries, segment=20e-6):
-    # side 2 faces side 1 as its mirror image; the input pair comes in two pieces per device
+    # the input pair comes in two pieces per device
     found = []
     for entry in entries:
         name, _, down = entry.partition(":")
-        block = block_of(devices[name], down, segment, 2 if name in SPLIT else 1)
-        block.mirror = name.endswith("2") and name not in SPLIT
-        found.append(block)
+        found.append(block_of(devices[name], down, segment, 2 if name in SPLIT else 1))
     return found
 
 
@@ -495,141 +529,194 @@ def tie_height(blocks):
     return max(1000, grid(max(block.part.box.height() for block in blocks) - 1500, 10))
 
 
-def row(devices, entries, segment=20e-6, kind=None, down=False):
-    blocks = blocks_of(devices, entries, segment)
-    return with_taps(blocks, kind, tie_height(blocks), down) if kind else blocks
-
-
-def opposite(entry):
-    """The side-2 twin of a side-1 entry: xka1 to xka2, and the branch piece xrab0a:b to xrab0b:a."""
+def cell_twin(entry):
+    """The side-2 twin of a transconductor entry: xka1 to xka2, and the branch piece xrab0a:b
+    to xrab0b:a."""
     name, _, down = entry.partition(":")
     if name.endswith("1"):
         return f"{name[:-1]}2:{down}"
     return f"{name[:-1]}b:{down.translate(str.maketrans('ab', 'ba'))}"
 
 
-def symmetric(devices, side, centre=(), segment=20e-6, kind=None, down=False):
-    """Side 1 left of the axis, side 2 as its mirror image right of it, shared devices between;
-    one tie stands on the axis where two would meet."""
+def sense_twin(entry):
+    """The inn-side twin of a cmfb entry: xsp1 to xsn1, xrdp to xrdn."""
+    name, _, down = entry.partition(":")
+    stem = name.rstrip("0123456789")
+    return f"{stem[:-1]}n{name[len(stem):]}:{down}"
+
+
+def symmetric(devices, side, twin, centre=(), segment=20e-6, kind=None, down=False):
+    """Side 1 left of the axis, side 2 as its mirror image right of it, and the centre between,
+    its second half mirrored; one tie stands on the axis where two would meet."""
     left = blocks_of(devices, side, segment)
-    right = blocks_of(devices, [opposite(entry) for entry in reversed(side)], segment)
+    right = blocks_of(devices, [twin(entry) for entry in reversed(side)], segment)
     middle = blocks_of(devices, centre, segment)
-    for block in right:
+    for block in right + middle[len(middle) // 2:]:
         block.mirror = True
     if not kind:
         return left + middle + right
     height = tie_height(left + middle)
-    blocks = with_taps(left, kind, height, down) + (with_taps(middle, kind, height, down) if middle else []) + with_taps(right, kind, height, down)
+    parts = [blocks for blocks in (left, middle, right) if blocks]
+    blocks = [block for blocks in parts for block in with_taps(blocks, kind, height, down)]
     return [block for index, block in enumerate(blocks) if not index or "tie" not in block.nets or "tie" not in blocks[index - 1].nets]
 
 
-def transconductor(circuits, scope, name):
+def resistor_segment(devices, names, width):
+    """The shortest segment, at least 20 um, that keeps a row of these resistors within width."""
+    pitches = [grid(nm(devices[name].size["w"])) + 340 for name in names]
+    room = width - sum(pitches) - GAP * len(names)
+    if room <= 0:
+        return 120e-6
+    needed = sum(nm(devices[name].size["l"]) * pitch for name, pitch in zip(names, pitches)) / room
+    return max(20e-6, math.ceil(needed / 1000) * 1e-6)
+
+
+def transconductor_rows(devices):
     """Halves a and b side by side on each side of the axis, so that the nodes they share stay
     short. The input pair is eight pieces, each device's two mirrored through the axis, so all
-    four devices share one centroid (ABBA for half a, with half b interleaved). The folding
-    nodes lie in the one channel between the pair and the pmos above it."""
-    devices = devices_of(circuits, "transconductor", scope)
+    four devices share one centroid (ABBA for half a, with half b interleaved). The parking
+    devices of half b stand on the axis, side 1 left."""
+    quad = [f"{name}:s" for name in ("xma1", "xmb1", "xma2", "xmb2", "xmb2", "xma2", "xmb1", "xma1")]
+    parking = ["xwb1:dsg", "xxb1:dsg", "xhb1:dsg", "xsb1:dsg", "xinvp:dsg", "xpcb2:dsg", "xsb2:dsg", "xhb2:dsg", "xxb2:dsg", "xwb2:dsg"]
+    switches = [f"xs{half}b{bit}" for bit in range(4) for half in "ab"] + ["xinvn", "xpcb1"]
     rows = [
-        # switches of the sink chains and of the degeneration branches
-        symmetric(devices, ["xga1", "xgb1", "xea1", "xeb1"], kind="nmos",
-                  centre=[f"xs{half}b{bit}" for bit in range(4) for half in "ab"] + ["xinvn", "xpcb1"]),
-
-        # degeneration, placed below
+        symmetric(devices, ["xga1", "xgb1", "xea1", "xeb1"], cell_twin, centre=switches, kind="nmos"),
         None,
-
-        # sinks, cascodes and the input pair
-        symmetric(devices, ["xba1:dsg", "xca1:sg", "xcb1:sg", "xbb1:dsg", "xta1:dsg", "xtb1:dsg"], kind="nmos", down=True,
-                  centre=[f"{name}:s" for name in ("xma1", "xmb1", "xma2", "xmb2", "xmb2", "xma2", "xmb1", "xma1")]),
-
-        # folding cascodes and top sources
-        symmetric(devices, ["xka1:ds", "xkb1:ds", "xpa1:d", "xpb1:d"], kind="pmos", down=True),
-        symmetric(devices, ["xrpa1:b", "xrpb1:b"]),
-        symmetric(devices, ["xqa1:dsg", "xqb1:dsg"], kind="pmos", down=True,
-                  centre=[f"{name}:dsg" for name in ("xinvp", "xpcb2", "xsb1", "xsb2", "xhb1", "xhb2", "xxb1", "xxb2", "xwb1", "xwb2")]),
+        symmetric(devices, ["xba1:dsg", "xca1:sg", "xcb1:sg", "xbb1:dsg", "xta1:dsg", "xtb1:dsg"], cell_twin, centre=quad, kind="nmos", down=True),
+        symmetric(devices, ["xka1:ds", "xkb1:ds", "xpa1:d", "xpb1:d"], cell_twin, kind="pmos", down=True),
+        symmetric(devices, ["xrpa1:b", "xrpb1:b"], cell_twin),
+        symmetric(devices, ["xqa1:dsg", "xqb1:dsg"], cell_twin, centre=parking, kind="pmos", down=True),
     ]
 
-    # degeneration and sink resistors: the fixed parts on the axis and the branches of the two
-    # halves interleaved, in the shortest segments that keep the row as narrow as the others
-    widest = max(width_of(blocks) for blocks in rows if blocks)
+    # degeneration and sink resistors, the fixed parts on the axis and the branches of the two
+    # halves interleaved, in segments that keep the row about as narrow as the widest other row
     branches = [f"xr{half}b{bit}a:b" for bit in range(4) for half in "ab"]
-    for segment in (20e-6, 30e-6, 45e-6, 60e-6, 90e-6, 120e-6):
-        rows[1] = symmetric(devices, ["xrba1:b", "xrbb1:b", "xrta1:b", "xrtb1:b", *branches], centre=["xraf", "xrbf"], segment=segment)
-        if width_of(rows[1]) <= widest:
-            break
-    return assemble(name, rows, circuits["transconductor"].ports)
+    side = ["xrba1:b", "xrbb1:b", "xrta1:b", "xrtb1:b", *branches]
+    names = [entry.split(":")[0] for entry in side + [cell_twin(entry) for entry in side]] + ["xraf", "xrbf"]
+    segment = resistor_segment(devices, names, max(width_of(blocks) for blocks in rows if blocks))
+    rows[1] = symmetric(devices, side, cell_twin, centre=["xraf", "xrbf"], segment=segment)
+    return rows
 
 
-def cmfb(circuits, scope, name):
-    devices = devices_of(circuits, "cmfb", scope)
-    rows = [
-        row(devices, ["xep1", "xep2", "xen2", "xen1"], kind="nmos"),
-        row(devices, ["xrtp1:b", "xrtp2:b", "xclp", "xrdp", "xrdn", "xcln", "xrtn2:b", "xrtn1:b"]),
-        row(devices, ["xtp1:dsg", "xtp2:dsg", "xcfp", "xsp1:s", "xsp2:s", "xsn2:s", "xsn1:s", "xcfn", "xtn2:dsg", "xtn1:dsg"], kind="nmos", down=True),
-        row(devices, ["xpr:dg", "xpd:dg"], kind="pmos", down=True),
-        row(devices, ["xrr:b", "xrd:b"]),
-        row(devices, ["xqr:dsg", "xqd:dsg"], kind="pmos", down=True),
+def cmfb_rows(devices):
+    """The inp side left of the axis and the inn side its mirror image; replica and dummy on the axis."""
+    return [
+        symmetric(devices, ["xep1", "xep2"], sense_twin, kind="nmos"),
+        symmetric(devices, ["xrtp1:b", "xrtp2:b", "xclp", "xrdp"], sense_twin),
+        symmetric(devices, ["xtp1:dsg", "xtp2:dsg", "xcfp", "xsp1:s", "xsp2:s"], sense_twin, kind="nmos", down=True),
+        symmetric(devices, [], sense_twin, centre=["xpr:dg", "xpd:dg"], kind="pmos", down=True),
+        symmetric(devices, [], sense_twin, centre=["xrr:b", "xrd:b"]),
+        symmetric(devices, [], sense_twin, centre=["xqr:dsg", "xqd:dsg"], kind="pmos", down=True),
     ]
-    return assemble(name, rows, circuits["cmfb"].ports)
+
+
+def transconductor(schematic, k, name):
+    """Each channel's tracks from the bottom. The twins of the two sides share a level as mirror
+    images; a net that the centre devices carry across the axis lies on its own level, beside its
+    twin with the same span, and each such pair has internal nets or the other pairs on its
+    outer sides, so both of its nets see the same supply and bias lines."""
+    rows = transconductor_rows(schematic.devices("transconductor", {"k": k}))
+    switched = [(f"m{half}{bit}a", f"m{half}{bit}b") for bit in range(4) for half in "ab"]
+    channels = [
+        [],
+        ["vss", "vdd", "range", "rangeb", "pcas", "pcasb", "trim0", "trim1", "trim2", "trim3",
+         "ea1 ea2", "ga1 ga2", *switched, "gb1 gb2", "eb1 eb2"],
+        ["vss", "tail", "ncas", "ta1 ta2", ("sa1", "sa2"), ("sb1", "sb2"), "tb1 tb2", "ba1 ba2", "bb1 bb2",
+         "ca1 ca2", "cb1 cb2"],
+        ["vdd", "outn outp", ("inp", "inn"), ("fa1", "fa2"), ("fb1", "fb2")],
+        ["pcas", "pcasb", "cmc", "pa1 pa2", "pb1 pb2"],
+        ["vdd", "vss", "range", "rangeb", "pcasb", "sb1 sb2", "eb1 eb2", "cb1 cb2", "gb1 gb2", "ua1 ua2", "ub1 ub2"],
+        [],
+    ]
+    risers = ["rangeb", "pcasb", ("sb1", "sb2"), ("eb1", "eb2"), ("cb1", "cb2"), ("gb1", "gb2"),
+              "vss", "vdd", ("inp", "inn"), ("outn", "outp"), "cmc", "tail", "pcas", "ncas",
+              "trim0", "trim1", "trim2", "trim3", "range"]
+    return assemble(name, rows, channels, risers, schematic.ports("transconductor"))
+
+
+def cmfb(schematic, k, name):
+    rows = cmfb_rows(schematic.devices("cmfb", {"k": k}))
+    channels = [
+        [],
+        ["vss", "vdd", "ep1 en1", "ep2 en2"],
+        ["vss", "bias", "tp1 tn1", "tp2 tn2", "sp sn", "sq so"],
+        ["vdd", "vcm", "inp inn", "cmc", "dump"],
+        ["pr pd"],
+        ["vdd", "vss", "ur ud"],
+        [],
+    ]
+    risers = ["vss", "vdd", ("inp", "inn"), "vcm", "cmc", "bias"]
+    return assemble(name, rows, channels, risers, schematic.ports("cmfb"))
 
 
 def capacitor_array(units, name):
-    """A common-centroid array in a ring of dummies on vss. Each net takes pairs of places
-    mirrored through the centre, in turn from the centre outwards. A net with an odd count takes
-    the centre place, or shares the innermost pair with another odd net."""
+    """A common-centroid array in a ring of dummies on vss, filled by quads of places mirrored
+    through both axes. A pair's p net takes two opposite corners of a quad and its n net the other
+    two, so each side has its centroid at the centre and the n units are the mirror image of the
+    p units about the vertical axis. The last unit of an odd count shares the innermost quad with
+    that of another odd pair, or with two dummies."""
     sides = {round(unit.size[key] * 1e9) for unit in units for key in ("w", "l")}
     if len(sides) != 1:
         raise SystemExit(f"the array needs equal square units, and the schematic gives sides {sorted(sides)} nm")
     counts = {}
     for unit in units:
         counts[unit.nodes[0]] = counts.get(unit.nodes[0], 0) + 1
-    total = sum(counts.values())
+    pairs = [(net, net.replace("p_top", "n_top")) for net in sorted(counts) if net.endswith("p_top")]
+    if sorted(net for pair in pairs for net in pair) != sorted(counts) or any(counts[p] != counts[n] for p, n in pairs):
+        raise SystemExit(f"the unit counts {counts} are not the same on the two sides of each pair")
 
-    # near square, with a centre place only for an odd total
-    height = max(1, int(math.sqrt(total)))
-    if total % 2 and height % 2 == 0:
-        height -= 1
-    width = math.ceil(total / height)
-    if (height * width - total) % 2:
-        width += 1
+    odd = [pair for pair in pairs if counts[pair[0]] % 2]
+    quads = sum(counts[p] // 2 for p, _ in pairs) + (len(odd) + 1) // 2
+    across = max(1, int(math.sqrt(quads)))
+    along = math.ceil(quads / across)
+    order = sorted(((i, j) for i in range(across) for j in range(along)), key=lambda quad: (quad[0] + quad[1], quad[1], quad[0]))
 
-    def mirror(place):
-        return height - 1 - place[0], width - 1 - place[1]
+    def corners(quad):
+        # upper left, lower right, upper right, lower left
+        i, j = quad
+        return (across + i, along - 1 - j), (across - 1 - i, along + j), (across + i, along + j), (across - 1 - i, along - 1 - j)
 
-    places = sorted(((r, c) for r in range(height) for c in range(width)), key=lambda p: (abs(2 * p[0] - height + 1) + abs(2 * p[1] - width + 1), p))
-    pairs = [place for place in places if place < mirror(place)]
-    nets, odd = {}, sorted(net for net, count in counts.items() if count % 2)
-    if total % 2:
-        nets[(height - 1) // 2, (width - 1) // 2] = odd.pop(0)
-    if len(odd) % 2:
-        raise SystemExit(f"the unit counts {counts} leave a net without a mirrored partner")
-    for first, second in zip(odd[::2], odd[1::2]):
-        place = pairs.pop(0)
-        nets[place], nets[mirror(place)] = first, second
-    left = {net: count // 2 for net, count in counts.items()}
-    for place in pairs[:sum(left.values())]:
-        net = max(left, key=lambda net: left[net] / counts[net])
-        left[net] -= 1
-        nets[place] = nets[mirror(place)] = net
+    nets = {}
+    for index in range(0, len(odd), 2):
+        places = corners(order.pop(0))
+        for (p, n), (first, second) in zip(odd[index:index + 2], ((0, 2), (1, 3))):
+            nets[places[first]], nets[places[second]] = p, n
+    left = {p: counts[p] // 2 for p, _ in pairs}
+    for quad in order[:sum(left.values())]:
+        p = max(left, key=lambda net: left[net] / counts[net])
+        left[p] -= 1
+        n = dict(pairs)[p]
+        places = corners(quad)
+        nets[places[0]], nets[places[1]], nets[places[2]], nets[places[3]] = p, p, n, n
 
     unit = capacitor(units[0].size["w"])
-    rows = [[Block(unit, {"top": nets.get((r, c), "vss"), "bottom": "vss"}) for c in range(-1, width + 1)] for r in range(-1, height + 1)]
-    return assemble(name, rows, [*sorted(counts), "vss"], space=1500, quiet=counts)
+    height, width = 2 * across, 2 * along
+    rows = [[Block(unit, {"top": nets.get((r, c), "vss"), "bottom": "vss"}, mirror=c >= along) for c in range(-1, width + 1)]
+            for r in range(-1, height + 1)]
+    channels = [[]] + [["vss"] + [f"{p} {n}" for p, n in pairs if any(nets.get((r, c)) == p for c in range(width))]
+                       for r in range(-1, height + 1)]
+    # a single unit lies left of the axis and its twin right of it, so that pair needs no crossing
+    risers = ["vss", *((p, n, "crossed") if counts[p] > 1 else (p, n) for p, n in pairs)]
+    return assemble(name, rows, channels, risers, [*sorted(counts), "vss"], space=1000)
 
 
-def equaliser():
+def equaliser(schematic):
     """Two rows of blocks face one channel, so each node of the equaliser is one track. The
-    cells on v2, the node with the smallest capacitor, sit together in the middle; v1 and the
-    capacitors lie to the left below, the input and output cells along the upper row."""
-    top, circuits = read_schematic(SCHEMATIC)
-    devices = devices_of(circuits, "equaliser", scope_of(top, {}))
+    two tracks of a pair take the same span, side by side between shields on vss, so that they
+    meet the supply and bias tracks alike. The cells on v2, the node with the smallest
+    capacitor, sit together in the middle; v1 and the capacitors lie to the left below, the input
+    and output cells along the upper row."""
+    devices = schematic.devices("equaliser")
     blocks = {}
     for name, device in devices.items():
         if device.model in ("transconductor", "cmfb"):
             build = transconductor if device.model == "transconductor" else cmfb
-            cell, pins = build(circuits, instance_scope(circuits, top, device.model, device.size), f"{device.model}_{name}")
-            blocks[name] = child(cell, pins, dict(zip(circuits[device.model].ports, device.nodes)))
+            cell, pins = build(schematic, device.size["k"], f"{device.model}_{name}")
+            blocks[name] = child(cell, pins, dict(zip(schematic.ports(device.model), device.nodes)))
         elif device.model == "rppd":
             blocks[name] = block_of(device)
+    for name in ("xr1n", "xr2n"):
+        blocks[name].mirror = True
     cell, pins = capacitor_array([device for device in devices.values() if device.model == "cap_cmim"], "capacitors")
     blocks["capacitors"] = child(cell, pins, {net: net for _, _, net, _ in pins})
 
@@ -640,9 +727,11 @@ def equaliser():
         [blocks[name] for name in ("xcmv1", "xr1p", "xr1n", "capacitors", "xr2p", "xr2n", "xe1", "xe4", "xcmv2")],
         [blocks[name] for name in upper],
     ]
-    ports = circuits["equaliser"].ports
-    signals = {net for blocks in rows for block in blocks for net in block.nets.values() if net not in ports} | {"inp", "inn", "outp", "outn"}
-    cell, pins = assemble("equaliser", rows, ports, edge=False, space=2000, quiet=signals)
+    pairs = [("inp", "inn"), ("outp", "outn"), ("v1p", "v1n"), ("v2p", "v2n"), ("ce1p_top", "ce1n_top"), ("ce2p_top", "ce2n_top")]
+    shielded = [entry for pair in pairs for entry in ("vss", pair)] + ["vss"]
+    channels = [[], ["vdd", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
+                     "cmcv1", "cmcv2", "cmco", *shielded], []]
+    cell, pins = assemble("equaliser", rows, channels, ["vss"], schematic.ports("equaliser"), edge=False)
     labelled(cell, pins, M3)
     return cell
 
@@ -664,7 +753,7 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "build/gds/equaliser.gds"))
     parser.add_argument("--picture", help="also draw the layout into this PNG file")
     args = parser.parse_args()
-    cell = equaliser()
+    cell = equaliser(Schematic())
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     cell.write(args.output)
     box = cell.dbbox()
