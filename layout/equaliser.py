@@ -378,7 +378,7 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE):
         start, found = y, []
         for group, entry in enumerate(channels[index]):
             for nets in [entry.split()] if isinstance(entry, str) else [[net] for net in entry]:
-                width = max(WIDE.get(net, 200) for net in nets)
+                width = max(200 if any(net in level.nets for level in found) else WIDE.get(net, 200) for net in nets)
                 y += 500 if not found else space
                 found.append(Level(nets, y + width // 2, width, group, not isinstance(entry, str)))
                 y += width
@@ -506,8 +506,10 @@ def child(cell, pins, nets):
 SPLIT = ("xma1", "xma2", "xmb1", "xmb2")
 
 
-def block_of(device, down="", segment=20e-6, pieces=1):
+def block_of(device, down="", segment=20e-6, pieces=1, swap=False):
     size, nets = device.size, device.nodes
+    if swap:
+        nets = [nets[2], nets[1], nets[0]]
     if device.model == "rppd":
         return Block(resistor(size["w"], size["l"], segment, down), {"a": nets[0], "b": nets[1]})
     if device.model == "cap_cmim":
@@ -517,11 +519,14 @@ def block_of(device, down="", segment=20e-6, pieces=1):
 
 
 def blocks_of(devices, entries, segment=20e-6):
-    # the input pair comes in two pieces per device
+    # the input pair comes in two pieces per device; "name/a" and "name/b" are the two halves of
+    # a device whose even finger count leaves one more source strip than drain strips, the
+    # second with drain and source exchanged, so that both nets get the same strips
     found = []
     for entry in entries:
         name, _, down = entry.partition(":")
-        found.append(block_of(devices[name], down, segment, 2 if name in SPLIT else 1))
+        name, _, piece = name.partition("/")
+        found.append(block_of(devices[name], down, segment, 2 if name in SPLIT or piece else 1, piece == "b"))
     return found
 
 
@@ -556,8 +561,20 @@ def symmetric(devices, side, twin, centre=(), segment=20e-6, kind=None, down=Fal
     if not kind:
         return left + middle + right
     height = tie_height(left + middle)
-    parts = [blocks for blocks in (left, middle, right) if blocks]
-    blocks = [block for blocks in parts for block in with_taps(blocks, kind, height, down)]
+
+    def mirrored(tied, blocks):
+        # the ties of the right half at the mirror places of those of the left half
+        blocks = iter(blocks)
+        return [block if "tie" in block.nets else next(blocks) for block in reversed(tied)]
+
+    halves = [(left, right), (middle[:len(middle) // 2], middle[len(middle) // 2:])]
+    tied = {id(one): with_taps(one, kind, height, down) for one, _ in halves if one}
+    parts = [tied[id(left)]] if left else []
+    if middle:
+        parts += [tied[id(halves[1][0])], mirrored(tied[id(halves[1][0])], halves[1][1])]
+    if right:
+        parts.append(mirrored(tied[id(left)], right))
+    blocks = [block for part in parts for block in part]
     return [block for index, block in enumerate(blocks) if not index or "tie" not in block.nets or "tie" not in blocks[index - 1].nets]
 
 
@@ -578,7 +595,8 @@ def transconductor_rows(devices):
     devices of half b stand on the axis, side 1 left."""
     quad = [f"{name}:s" for name in ("xma1", "xmb1", "xma2", "xmb2", "xmb2", "xma2", "xmb1", "xma1")]
     parking = ["xwb1:dsg", "xxb1:dsg", "xhb1:dsg", "xsb1:dsg", "xinvp:dsg", "xpcb2:dsg", "xsb2:dsg", "xhb2:dsg", "xxb2:dsg", "xwb2:dsg"]
-    switches = [f"xs{half}b{bit}" for bit in range(4) for half in "ab"] + ["xinvn", "xpcb1"]
+    switches = ["xsab3/a", "xsab3/b", "xsab2/a", "xsab2/b", "xsab1", "xsab0", "xinvn",
+                "xpcb1", "xsbb0", "xsbb1", "xsbb2/a", "xsbb2/b", "xsbb3/a", "xsbb3/b"]
     rows = [
         symmetric(devices, ["xga1", "xgb1", "xea1", "xeb1"], cell_twin, centre=switches, kind="nmos"),
         None,
@@ -610,20 +628,25 @@ def cmfb_rows(devices):
     ]
 
 
+def shielded(pairs, shield="vss"):
+    """Pairs, each between two tracks of the shield: a pair's two levels see the rows and the
+    other tracks differently, and the shields keep that from the supply and bias lines."""
+    return [entry for pair in pairs for entry in (shield, pair)] + [shield]
+
+
 def transconductor(schematic, k, name):
     """Each channel's tracks from the bottom. The twins of the two sides share a level as mirror
     images; a net that the centre devices carry across the axis lies on its own level, beside its
-    twin with the same span, and each such pair has internal nets or the other pairs on its
-    outer sides, so both of its nets see the same supply and bias lines."""
+    twin with the same span, between shields."""
     rows = transconductor_rows(schematic.devices("transconductor", {"k": k}))
     switched = [(f"m{half}{bit}a", f"m{half}{bit}b") for bit in range(4) for half in "ab"]
     channels = [
         [],
         ["vss", "vdd", "range", "rangeb", "pcas", "pcasb", "trim0", "trim1", "trim2", "trim3",
-         "ea1 ea2", "ga1 ga2", *switched, "gb1 gb2", "eb1 eb2"],
-        ["vss", "tail", "ncas", "ta1 ta2", ("sa1", "sa2"), ("sb1", "sb2"), "tb1 tb2", "ba1 ba2", "bb1 bb2",
-         "ca1 ca2", "cb1 cb2"],
-        ["vdd", "outn outp", ("inp", "inn"), ("fa1", "fa2"), ("fb1", "fb2")],
+         "ea1 ea2", "ga1 ga2", "gb1 gb2", "eb1 eb2", *shielded(switched)],
+        ["vss", "tail", "ncas", "ta1 ta2", "tb1 tb2", "ba1 ba2", "bb1 bb2", "ca1 ca2", "cb1 cb2",
+         *shielded([("sa1", "sa2"), ("sb1", "sb2")])],
+        ["vdd", "outn outp", *shielded([("inp", "inn"), ("fa1", "fa2"), ("fb1", "fb2")])],
         ["pcas", "pcasb", "cmc", "pa1 pa2", "pb1 pb2"],
         ["vdd", "vss", "range", "rangeb", "pcasb", "sb1 sb2", "eb1 eb2", "cb1 cb2", "gb1 gb2", "ua1 ua2", "ub1 ub2"],
         [],
@@ -728,9 +751,8 @@ def equaliser(schematic):
         [blocks[name] for name in upper],
     ]
     pairs = [("inp", "inn"), ("outp", "outn"), ("v1p", "v1n"), ("v2p", "v2n"), ("ce1p_top", "ce1n_top"), ("ce2p_top", "ce2n_top")]
-    shielded = [entry for pair in pairs for entry in ("vss", pair)] + ["vss"]
     channels = [[], ["vdd", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
-                     "cmcv1", "cmcv2", "cmco", *shielded], []]
+                     "cmcv1", "cmcv2", "cmco", *shielded(pairs)], []]
     cell, pins = assemble("equaliser", rows, channels, ["vss"], schematic.ports("equaliser"), edge=False)
     labelled(cell, pins, M3)
     return cell
