@@ -753,7 +753,8 @@ def equaliser(schematic):
     pairs = [("inp", "inn"), ("outp", "outn"), ("v1p", "v1n"), ("v2p", "v2n"), ("ce1p_top", "ce1n_top"), ("ce2p_top", "ce2n_top")]
     channels = [[], ["vdd", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
                      "cmcv1", "cmcv2", "cmco", *shielded(pairs)], []]
-    cell, pins = assemble("equaliser", rows, channels, ["vss"], schematic.ports("equaliser"), edge=False)
+    # tracks 2 um apart, as the pairs' long tracks would otherwise load their nodes with the shields and each other
+    cell, pins = assemble("equaliser", rows, channels, ["vss"], schematic.ports("equaliser"), edge=False, space=2000)
     labelled(cell, pins, M3)
     return cell
 
