@@ -72,10 +72,15 @@ FORCE:
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PYTHON = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture coupling
 
 layout:
 	$(KLAYOUT_PYTHON) layout/equaliser.py
 
 layout-picture:
 	$(KLAYOUT_PYTHON) layout/equaliser.py --picture doc/layout_equaliser.png
+
+# each side of the drawn equaliser's differential pairs against the supplies and bias lines
+coupling:
+	signoff extract signoff/equaliser.toml equaliser
+	$(PYTHON) -m dontdroop.coupling build/extracted/equaliser.spice
