@@ -336,6 +336,62 @@ def columns(entries, start):
     return places
 
 
+def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, quiet, apart):
+    """Riser places {net: [x]} inside the rows, each entry in turn at the place nearest its pins
+    that is clear at both mirror places: a net alone on the axis or at both places, a pair with
+    its first net left and its twin right. A riser's landings keep clear of the metal4 wires
+    that pass their level, and its metal5 of other risers and of capacitors."""
+    placed, places = [], {}
+    landings = {}
+    for channel, found in enumerate(levels):
+        for level in found:
+            for net in level.nets:
+                landings.setdefault(net, []).append(level.y)
+    downward = [(x, first[channel, net] - 145, y + 145) for x, y, net, up, channel in stubs if not up]
+
+    def clear(net, x, width):
+        marks = landings.get(net, [])
+        low, high = min(marks), (top - 500 if top is not None and net in ports else max(marks))
+        for other, bottom, upper, wide, owner in placed:
+            room = 2 * apart if net in quiet or owner in quiet else 400
+            if abs(x - other) < (width + wide) // 2 + room and bottom < high + 1000 and upper > low - 1000:
+                return False
+        for other, bottom, upper in downward:
+            if abs(x - other) < 600 and any(bottom < mark + 400 and upper > mark - 400 for mark in marks):
+                return False
+        return not any(box.left - 600 - width // 2 < x < box.right + 600 + width // 2 and box.bottom < high + 500 and box.top > low - 500
+                       for box in blocked)
+
+    def claim(net, x, width):
+        marks = landings[net]
+        placed.append((x, min(marks), top - 500 if top is not None and net in ports else max(marks), width, net))
+
+    for entry in entries:
+        group = (entry,) if isinstance(entry, str) else entry[:2]
+        width = max(WIDE.get(net, 200) for net in group)
+        pins = [x for x, _, net, _, _ in stubs if net == group[0]]
+        start = grid(abs(sorted(pins)[len(pins) // 2]), 50) if pins and len(group) == 2 else 0
+        for step in range(4000):
+            found = None
+            for x in (start + step * 50, start - step * 50):
+                if x < 0 or found is not None:
+                    continue
+                if len(group) == 1 and x == 0 and clear(group[0], 0, width):
+                    found = [(group[0], 0)]
+                elif x and all(clear(net, place, width) for net, place in ((group[0], -x), (group[-1], x))):
+                    found = [(group[0], -x), (group[-1], x)]
+                    if len(group) == 2 and abs(2 * x) < width + 400:
+                        found = None
+            if found:
+                break
+        else:
+            raise SystemExit(f"no room for the risers of {group} within 200 um of the axis")
+        for net, x in found:
+            claim(net, x, width)
+            places.setdefault(net, []).append(x)
+    return places
+
+
 @dataclass
 class Level:
     nets: list
@@ -345,7 +401,7 @@ class Level:
     pair: bool
 
 
-def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE):
+def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside=True, quiet=frozenset(), apart=SPACE):
     """The cell from its rows and, for each channel from the bottom, its track levels from the
     bottom: a net, nets that share a level ("outn outp"), or a pair (one, other) on two levels
     that take the same span. A net listed twice in a channel is a shield beside a pair, joined at
@@ -373,13 +429,13 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE):
         reached.append(nets)
 
     # channels and rows from the bottom up, channel c under row c
-    y, levels, stubs = 0, [], []
+    y, levels, stubs, blocked = 0, [], [], []
     for index in range(len(rows) + 1):
         start, found = y, []
         for group, entry in enumerate(channels[index]):
             for nets in [entry.split()] if isinstance(entry, str) else [[net] for net in entry]:
                 width = max(200 if any(net in level.nets for level in found) else WIDE.get(net, 200) for net in nets)
-                y += 500 if not found else space
+                y += 500 if not found else apart if quiet & {*nets, *found[-1].nets} else space
                 found.append(Level(nets, y + width // 2, width, group, not isinstance(entry, str)))
                 y += width
         levels.append(found)
@@ -394,6 +450,8 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE):
             cell.insert(db.CellInstArray(block.part.cell.cell_index(), trans))
             box = trans * block.part.box
             kinds[block.part.kind] = kinds.get(block.part.kind, db.Box()) + box
+            if block.part.kind in ("capacitor", "block"):
+                blocked.append(box)
         y = max(box.top for box in kinds.values())
 
         # one thick-oxide area over the transistors, one nwell over the pmos
@@ -404,21 +462,24 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE):
             cover(cell, NWELL, kinds["pmos"])
     top = y + 1500
 
-    # risers: every port, every net in more than one channel and every shield
-    boxes = [trans * block.part.box for row in placed for trans, block in row]
-    places = columns(risers, max(max(-box.left, box.right) for box in boxes) + COLUMN)
-    everything = {net for nets in reached for net in nets}
-    needed = {net for net in everything if (edge and net in ports) or sum(net in nets for nets in reached) > 1
-              or any(sum(net in level.nets for level in found) > 1 for found in levels)}
-    if needed != set(places):
-        raise SystemExit(f"{name}: the nets {sorted(needed)} need risers, and the list gives {sorted(places)}")
-
     # the first level of a net in a channel takes its pins
     first = {}
     for channel, found in enumerate(levels):
         for level in found:
             for net in level.nets:
                 first.setdefault((channel, net), level.y)
+
+    # risers: every port, every net in more than one channel and every shield
+    if inside:
+        places = mirrored_columns(risers, stubs, levels, first, blocked, top if edge else None, ports, quiet, apart)
+    else:
+        boxes = [trans * block.part.box for row in placed for trans, block in row]
+        places = columns(risers, max(max(-box.left, box.right) for box in boxes) + COLUMN)
+    everything = {net for nets in reached for net in nets}
+    needed = {net for net in everything if (edge and net in ports) or sum(net in nets for nets in reached) > 1
+              or any(sum(net in level.nets for level in found) > 1 for found in levels)}
+    if needed != set(places):
+        raise SystemExit(f"{name}: the nets {sorted(needed)} need risers, and the list gives {sorted(places)}")
 
     # tracks: the span of a net's pins, out to its risers on the sides where it has pins (both
     # risers of a net that has one each side); a pair's two nets take the span of both
@@ -505,6 +566,9 @@ def child(cell, pins, nets):
 
 SPLIT = ("xma1", "xma2", "xmb1", "xmb2")
 
+# the resistor row's height, which sets the height of the cells in each row of the equaliser
+SEGMENT = 110e-6
+
 
 def block_of(device, down="", segment=20e-6, pieces=1, swap=False):
     size, nets = device.size, device.nodes
@@ -578,14 +642,15 @@ def symmetric(devices, side, twin, centre=(), segment=20e-6, kind=None, down=Fal
     return [block for index, block in enumerate(blocks) if not index or "tie" not in block.nets or "tie" not in blocks[index - 1].nets]
 
 
-def resistor_segment(devices, names, width):
-    """The shortest segment, at least 20 um, that keeps a row of these resistors within width."""
+def resistor_segment(devices, names, width, longest=SEGMENT):
+    """The shortest segment, at least 20 um, that keeps a row of these resistors within width,
+    and at most longest, past which the row grows wider instead of taller."""
     pitches = [grid(nm(devices[name].size["w"])) + 340 for name in names]
     room = width - sum(pitches) - GAP * len(names)
     if room <= 0:
-        return 120e-6
+        return longest
     needed = sum(nm(devices[name].size["l"]) * pitch for name, pitch in zip(names, pitches)) / room
-    return max(20e-6, math.ceil(needed / 1000) * 1e-6)
+    return min(longest, max(20e-6, math.ceil(needed / 1000) * 1e-6))
 
 
 def transconductor_rows(devices):
@@ -643,18 +708,19 @@ def transconductor(schematic, k, name):
     channels = [
         [],
         ["vss", "vdd", "range", "rangeb", "pcas", "pcasb", "trim0", "trim1", "trim2", "trim3",
-         "ea1 ea2", "ga1 ga2", "gb1 gb2", "eb1 eb2", *shielded(switched)],
+         "ea1 ea2", "ga1 ga2", "gb1 gb2", "eb1 eb2", *switched],
         ["vss", "tail", "ncas", "ta1 ta2", "tb1 tb2", "ba1 ba2", "bb1 bb2", "ca1 ca2", "cb1 cb2",
-         *shielded([("sa1", "sa2"), ("sb1", "sb2")])],
-        ["vdd", "outn outp", *shielded([("inp", "inn"), ("fa1", "fa2"), ("fb1", "fb2")])],
+         ("sa1", "sa2"), ("sb1", "sb2")],
+        ["vdd", "outn outp", ("fa1", "fa2"), ("inp", "inn"), ("fb1", "fb2")],
         ["pcas", "pcasb", "cmc", "pa1 pa2", "pb1 pb2"],
         ["vdd", "vss", "range", "rangeb", "pcasb", "sb1 sb2", "eb1 eb2", "cb1 cb2", "gb1 gb2", "ua1 ua2", "ub1 ub2"],
         [],
     ]
-    risers = ["rangeb", "pcasb", ("sb1", "sb2"), ("eb1", "eb2"), ("cb1", "cb2"), ("gb1", "gb2"),
-              "vss", "vdd", ("inp", "inn"), ("outn", "outp"), "cmc", "tail", "pcas", "ncas",
+    risers = [("inp", "inn"), ("outn", "outp"), "cmc", "vss", "vdd", ("sb1", "sb2"), ("eb1", "eb2"),
+              ("cb1", "cb2"), ("gb1", "gb2"), "rangeb", "pcasb", "tail", "pcas", "ncas",
               "trim0", "trim1", "trim2", "trim3", "range"]
-    return assemble(name, rows, channels, risers, schematic.ports("transconductor"))
+    # signal tracks and risers kept apart from their neighbours, as they load the filter's nodes
+    return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet={"inp", "inn", "outp", "outn", "cmc"}, apart=1500)
 
 
 def cmfb(schematic, k, name):
@@ -668,8 +734,8 @@ def cmfb(schematic, k, name):
         ["vdd", "vss", "ur ud"],
         [],
     ]
-    risers = ["vss", "vdd", ("inp", "inn"), "vcm", "cmc", "bias"]
-    return assemble(name, rows, channels, risers, schematic.ports("cmfb"))
+    risers = [("inp", "inn"), "cmc", "vss", "vdd", "vcm", "bias"]
+    return assemble(name, rows, channels, risers, schematic.ports("cmfb"), quiet={"inp", "inn", "cmc"}, apart=1500)
 
 
 def capacitor_array(units, name):
@@ -720,7 +786,7 @@ def capacitor_array(units, name):
                        for r in range(-1, height + 1)]
     # a single unit lies left of the axis and its twin right of it, so that pair needs no crossing
     risers = ["vss", *((p, n, "crossed") if counts[p] > 1 else (p, n) for p, n in pairs)]
-    return assemble(name, rows, channels, risers, [*sorted(counts), "vss"], space=1000)
+    return assemble(name, rows, channels, risers, [*sorted(counts), "vss"], space=1000, inside=False)
 
 
 def equaliser(schematic):
@@ -750,11 +816,12 @@ def equaliser(schematic):
         [blocks[name] for name in ("xcmv1", "xr1p", "xr1n", "capacitors", "xr2p", "xr2n", "xe1", "xe4", "xcmv2")],
         [blocks[name] for name in upper],
     ]
-    pairs = [("inp", "inn"), ("outp", "outn"), ("v1p", "v1n"), ("v2p", "v2n"), ("ce1p_top", "ce1n_top"), ("ce2p_top", "ce2n_top")]
+    pairs = (("ce2p_top", "ce2n_top"), ("ce1p_top", "ce1n_top"), ("v2p", "v2n"), ("v1p", "v1n"), ("outp", "outn"), ("inp", "inn"))
     channels = [[], ["vdd", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
-                     "cmcv1", "cmcv2", "cmco", *shielded(pairs)], []]
+                     "cmcv1", "cmcv2", *pairs, "cmco"], []]
     # tracks 2 um apart, as the pairs' long tracks would otherwise load their nodes with the shields and each other
-    cell, pins = assemble("equaliser", rows, channels, ["vss"], schematic.ports("equaliser"), edge=False, space=2000)
+    signals = {net for pair in pairs for net in pair} | {"cmcv1", "cmcv2", "cmco"}
+    cell, pins = assemble("equaliser", rows, channels, [], schematic.ports("equaliser"), edge=False, quiet=signals, apart=2000)
     labelled(cell, pins, M3)
     return cell
 
