@@ -816,9 +816,10 @@ def equaliser(schematic):
         [blocks[name] for name in ("xcmv1", "xr1p", "xr1n", "capacitors", "xr2p", "xr2n", "xe1", "xe4", "xcmv2")],
         [blocks[name] for name in upper],
     ]
-    pairs = (("ce2p_top", "ce2n_top"), ("ce1p_top", "ce1n_top"), ("v2p", "v2n"), ("v1p", "v1n"), ("outp", "outn"), ("inp", "inn"))
-    channels = [[], ["vdd", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
-                     "cmcv1", "cmcv2", *pairs, "cmco"], []]
+    pairs = (("v1p", "v1n"), ("ce2p_top", "ce2n_top"), ("ce1p_top", "ce1n_top"), ("v2p", "v2n"), ("inp", "inn"), ("outp", "outn"))
+    lower, upper = pairs[:4], pairs[4:]
+    channels = [[], [*lower, "cmcv1", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
+                     "vdd", "cmco", *upper, "cmcv2"], []]
     # tracks 2 um apart, as the pairs' long tracks would otherwise load their nodes with the shields and each other
     signals = {net for pair in pairs for net in pair} | {"cmcv1", "cmcv2", "cmco"}
     cell, pins = assemble("equaliser", rows, channels, [], schematic.ports("equaliser"), edge=False, quiet=signals, apart=2000)
