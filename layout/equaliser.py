@@ -253,8 +253,9 @@ def tap(kind, height, down=False):
 
 # assembly: rows of blocks centred on the cell's axis, with a channel of metal3 tracks under each
 # row. A pin reaches its track on metal2 from below or on metal4 from above. Nets that leave their
-# channel climb metal5 risers in columns beside the rows, side-1 nets left of the axis and side-2
-# nets at the mirror place right of it; a port's riser ends in a metal2 pin at the top edge.
+# channel climb metal5 risers, side-1 nets left of the axis and side-2 nets at the mirror place
+# right of it, over the rows near their pins or, in the capacitor array, in columns beside it; a
+# port's riser ends in a metal2 pin at the top edge.
 
 SPACE = 400
 GAP = 600
@@ -336,7 +337,7 @@ def columns(entries, start):
     return places
 
 
-def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, quiet, apart):
+def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, quiet, clearance):
     """Riser places {net: [x]} inside the rows, each entry in turn at the place nearest its pins
     that is clear at both mirror places: a net alone on the axis or at both places, a pair with
     its first net left and its twin right. A riser's landings keep clear of the metal4 wires
@@ -353,7 +354,7 @@ def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, quiet, 
         marks = landings.get(net, [])
         low, high = min(marks), (top - 500 if top is not None and net in ports else max(marks))
         for other, bottom, upper, wide, owner in placed:
-            room = 2 * apart if net in quiet or owner in quiet else 400
+            room = clearance if net in quiet or owner in quiet else 400
             if abs(x - other) < (width + wide) // 2 + room and bottom < high + 1000 and upper > low - 1000:
                 return False
         for other, bottom, upper in downward:
@@ -401,11 +402,13 @@ class Level:
     pair: bool
 
 
-def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside=True, quiet=frozenset(), apart=SPACE):
+def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside=True, quiet=frozenset(), apart=SPACE, clearance=800, lead=500):
     """The cell from its rows and, for each channel from the bottom, its track levels from the
-    bottom: a net, nets that share a level ("outn outp"), or a pair (one, other) on two levels
-    that take the same span. A net listed twice in a channel is a shield beside a pair, joined at
-    its risers. With edge False the ports are labelled on the tracks, not on risers."""
+    bottom: a net, nets that share a level ("outn outp"), or a pair (one, other) on two adjacent
+    levels that take the span of the farther pins of the two. Levels of quiet nets keep apart
+    from their neighbours, and their risers keep clearance from other risers; lead is the space
+    under a channel's first level. With edge False the ports are labelled on the tracks, not on
+    risers."""
     cell = layout.create_cell(name)
     placed = [placed_row(blocks) for blocks in rows]
     if len(channels) != len(rows) + 1:
@@ -423,8 +426,7 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside
         nets = {net for *_, net, up in pins_of(index - 1) if up} if index else set()
         nets |= {net for *_, net, up in pins_of(index) if not up} if index < len(rows) else set()
         listed = [net for level in channels[index] for net in (level.split() if isinstance(level, str) else level)]
-        shields = {net for net in listed if listed.count(net) > 1}
-        if nets - set(listed) or set(listed) - nets - shields:
+        if nets != set(listed) or len(listed) != len(set(listed)):
             raise SystemExit(f"{name}: channel {index} reaches {sorted(nets)}, and its list gives {listed}")
         reached.append(nets)
 
@@ -435,7 +437,7 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside
         for group, entry in enumerate(channels[index]):
             for nets in [entry.split()] if isinstance(entry, str) else [[net] for net in entry]:
                 width = max(200 if any(net in level.nets for level in found) else WIDE.get(net, 200) for net in nets)
-                y += 500 if not found else apart if quiet & {*nets, *found[-1].nets} else space
+                y += lead if not found else apart if quiet & {*nets, *found[-1].nets} else space
                 found.append(Level(nets, y + width // 2, width, group, not isinstance(entry, str)))
                 y += width
         levels.append(found)
@@ -469,9 +471,9 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside
             for net in level.nets:
                 first.setdefault((channel, net), level.y)
 
-    # risers: every port, every net in more than one channel and every shield
+    # risers: every port and every net in more than one channel
     if inside:
-        places = mirrored_columns(risers, stubs, levels, first, blocked, top if edge else None, ports, quiet, apart)
+        places = mirrored_columns(risers, stubs, levels, first, blocked, top if edge else None, ports, quiet, clearance)
     else:
         boxes = [trans * block.part.box for row in placed for trans, block in row]
         places = columns(risers, max(max(-box.left, box.right) for box in boxes) + COLUMN)
@@ -693,16 +695,10 @@ def cmfb_rows(devices):
     ]
 
 
-def shielded(pairs, shield="vss"):
-    """Pairs, each between two tracks of the shield: a pair's two levels see the rows and the
-    other tracks differently, and the shields keep that from the supply and bias lines."""
-    return [entry for pair in pairs for entry in (shield, pair)] + [shield]
-
-
 def transconductor(schematic, k, name):
     """Each channel's tracks from the bottom. The twins of the two sides share a level as mirror
     images; a net that the centre devices carry across the axis lies on its own level, beside its
-    twin with the same span, between shields."""
+    twin with the same span."""
     rows = transconductor_rows(schematic.devices("transconductor", {"k": k}))
     switched = [(f"m{half}{bit}a", f"m{half}{bit}b") for bit in range(4) for half in "ab"]
     channels = [
@@ -719,8 +715,9 @@ def transconductor(schematic, k, name):
     risers = [("inp", "inn"), ("outn", "outp"), "cmc", "vss", "vdd", ("sb1", "sb2"), ("eb1", "eb2"),
               ("cb1", "cb2"), ("gb1", "gb2"), "rangeb", "pcasb", "tail", "pcas", "ncas",
               "trim0", "trim1", "trim2", "trim3", "range"]
-    # signal tracks and risers kept apart from their neighbours, as they load the filter's nodes
-    return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet={"inp", "inn", "outp", "outn", "cmc"}, apart=1500)
+    # signal risers 5 um clear of other risers, since they run the height of the cell side by side
+    return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet={"inp", "inn", "outp", "outn", "cmc"},
+                    apart=1000, clearance=5000)
 
 
 def cmfb(schematic, k, name):
@@ -735,7 +732,7 @@ def cmfb(schematic, k, name):
         [],
     ]
     risers = [("inp", "inn"), "cmc", "vss", "vdd", "vcm", "bias"]
-    return assemble(name, rows, channels, risers, schematic.ports("cmfb"), quiet={"inp", "inn", "cmc"}, apart=1500)
+    return assemble(name, rows, channels, risers, schematic.ports("cmfb"), quiet={"inp", "inn", "cmc"}, apart=1000, clearance=5000)
 
 
 def capacitor_array(units, name):
@@ -791,10 +788,10 @@ def capacitor_array(units, name):
 
 def equaliser(schematic):
     """Two rows of blocks face one channel, so each node of the equaliser is one track. The
-    two tracks of a pair take the same span, side by side between shields on vss, so that they
-    meet the supply and bias tracks alike. The cells on v2, the node with the smallest
-    capacitor, sit together in the middle; v1 and the capacitors lie to the left below, the input
-    and output cells along the upper row."""
+    two tracks of a pair take the same span side by side, so that they meet the supply and bias
+    tracks alike. The cells on v2, the node with the smallest capacitor, sit together in the
+    middle; v1 and the capacitors lie to the left below, the input and output cells along the
+    upper row."""
     devices = schematic.devices("equaliser")
     blocks = {}
     for name, device in devices.items():
@@ -817,12 +814,16 @@ def equaliser(schematic):
         [blocks[name] for name in upper],
     ]
     pairs = (("v1p", "v1n"), ("ce2p_top", "ce2n_top"), ("ce1p_top", "ce1n_top"), ("v2p", "v2n"), ("inp", "inn"), ("outp", "outn"))
-    lower, upper = pairs[:4], pairs[4:]
-    channels = [[], [*lower, "cmcv1", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
-                     "vdd", "cmco", *upper, "cmcv2"], []]
-    # tracks 2 um apart, as the pairs' long tracks would otherwise load their nodes with the shields and each other
+    # The pairs of the lower row lie under the supply and bias tracks and those of the upper row
+    # above them, so that few wires cross the other block. The substrate and the neighbours load
+    # a track's two edges, so each pair has tracks of about its span beside both of its levels or
+    # beside neither, and a control track between each block and the supply and bias tracks.
+    below, above = pairs[:4], pairs[4:]
+    channels = [[], [*below, "cmcv1", "vss", "tail", "pcas", "ncas", "bias", "vcm", "trim0", "trim1", "trim2", "trim3", "range",
+                     "vdd", "cmco", *above, "cmcv2"], []]
+    # signal tracks 2.5 um apart, and the lowest 1.5 um clear of the lower row's pins
     signals = {net for pair in pairs for net in pair} | {"cmcv1", "cmcv2", "cmco"}
-    cell, pins = assemble("equaliser", rows, channels, [], schematic.ports("equaliser"), edge=False, quiet=signals, apart=2000)
+    cell, pins = assemble("equaliser", rows, channels, [], schematic.ports("equaliser"), edge=False, quiet=signals, apart=2500, lead=1500)
     labelled(cell, pins, M3)
     return cell
 
