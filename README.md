@@ -34,7 +34,7 @@ The noise row is met, 4.7 µV under its limit and above the 240 µV that the des
 
 The cell's own bench (`make crossings`, schematic) holds every current source and cascode at least 60.1 mV above saturation with its outputs at vcm ± 0.25 V at every crossing, at the code that the channel trims to there and the next (doc/crossings.rst). The datasheet, doc/datasheet.rst, and its plots still give the figures of the earlier design (commit 320ff81) and have not been brought to this one.
 
-Three faults are planted by the sign-off, each a patch in tests/faults/ applied to a copy whose first lines say that it is a deliberate test bug. The bit-3 degeneration branch of the cell left switched on at every code turns the step from code 7 to code 8 into a fall of G, which trim_step_min catches, and as the model bench measures the same cell, the model's G follows it. The CMFB sense pair wired to one side only moves the output common mode under the differential swing, which cmfb_sense_error catches on the transistors. One unit of the equaliser's capacitor array tied to the neighbouring capacitor's net is caught by LVS in signoff/equaliser.toml, by the capacitors' areas. There is no logic in dontdroop: trim and range are static pins that drive thick-oxide switches directly, so there is no logic fault.
+Three faults are planted by the sign-off, each a patch in tests/faults/ applied to a copy whose first lines say that it is a deliberate test bug. The bit-3 degeneration branch of the cell left switched on at every code turns the step from code 7 to code 8 into a fall of G, which trim_step_min catches, and as the model bench measures the same cell, the model's G follows it. The CMFB sense pair wired to one side only moves the output common mode under the differential swing, which cmfb_sense_error catches on the transistors. One unit of the equaliser's capacitor array put on vss like a dummy is caught by LVS in signoff/equaliser.toml, by the capacitors' areas. There is no logic in dontdroop: trim and range are static pins that drive thick-oxide switches directly, so there is no logic fault.
 
 ## Use
 
