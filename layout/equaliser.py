@@ -668,7 +668,7 @@ def transconductor_rows(devices):
         symmetric(devices, ["xga1", "xgb1", "xea1", "xeb1"], cell_twin, centre=switches, kind="nmos"),
         None,
         symmetric(devices, ["xba1:dsg", "xca1:sg", "xcb1:sg", "xbb1:dsg", "xta1:dsg", "xtb1:dsg"], cell_twin, centre=quad, kind="nmos", down=True),
-        symmetric(devices, ["xka1:ds", "xkb1:ds", "xpa1:d", "xpb1:d"], cell_twin, kind="pmos", down=True),
+        symmetric(devices, ["xka1:ds", "xkb1:ds", "xpa1:d", "xpb1:d"], cell_twin, kind="pmos"),
         symmetric(devices, ["xrpa1:b", "xrpb1:b"], cell_twin),
         symmetric(devices, ["xqa1:dsg", "xqb1:dsg"], cell_twin, centre=parking, kind="pmos", down=True),
     ]
@@ -707,8 +707,8 @@ def transconductor(schematic, k, name):
          "ea1 ea2", "ga1 ga2", "gb1 gb2", "eb1 eb2", *switched],
         ["vss", "tail", "ncas", "ta1 ta2", "tb1 tb2", "ba1 ba2", "bb1 bb2", "ca1 ca2", "cb1 cb2",
          ("sa1", "sa2"), ("sb1", "sb2")],
-        ["vdd", "outn outp", ("fa1", "fa2"), ("inp", "inn"), ("fb1", "fb2")],
-        ["pcas", "pcasb", "cmc", "pa1 pa2", "pb1 pb2"],
+        ["outn outp", ("fa1", "fa2"), ("inp", "inn"), ("fb1", "fb2")],
+        ["cmc", "pcas", "pcasb", "pa1 pa2", "pb1 pb2", "vdd"],
         ["vdd", "vss", "range", "rangeb", "pcasb", "sb1 sb2", "eb1 eb2", "cb1 cb2", "gb1 gb2", "ua1 ua2", "ub1 ub2"],
         [],
     ]
