@@ -700,7 +700,11 @@ def transconductor(schematic, k, name):
     images; a net that the centre devices carry across the axis lies on its own level, beside its
     twin with the same span."""
     rows = transconductor_rows(schematic.devices("transconductor", {"k": k}))
-    switched = [(f"m{half}{bit}a", f"m{half}{bit}b") for bit in range(4) for half in "ab"]
+
+    # The two nodes of each trim switch take a level each, only as long as their own pins: as
+    # twins of one span they ran the cell's width side by side and put 9 fF across each open
+    # switch, a path past the switches of the branches that are off.
+    switched = [f"m{half}{bit}{end}" for bit in range(4) for half in "ab" for end in "ab"]
     channels = [
         [],
         ["vss", "vdd", "range", "rangeb", "pcas", "pcasb", "trim0", "trim1", "trim2", "trim3",
