@@ -337,11 +337,12 @@ def columns(entries, start):
     return places
 
 
-def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, quiet, clearance):
+def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, keep):
     """Riser places {net: [x]} inside the rows, each entry in turn at the place nearest its pins
     that is clear at both mirror places: a net alone on the axis or at both places, a pair with
     its first net left and its twin right. A riser's landings keep clear of the metal4 wires
-    that pass their level, and its metal5 of other risers and of capacitors."""
+    that pass their level, and its metal5 of capacitors and, by keep(net, other), of other
+    risers."""
     placed, places = [], {}
     landings = {}
     for channel, found in enumerate(levels):
@@ -354,7 +355,7 @@ def mirrored_columns(entries, stubs, levels, first, blocked, top, ports, quiet, 
         marks = landings.get(net, [])
         low, high = min(marks), (top - 500 if top is not None and net in ports else max(marks))
         for other, bottom, upper, wide, owner in placed:
-            room = clearance if net in quiet or owner in quiet else 400
+            room = keep(net, owner)
             if abs(x - other) < (width + wide) // 2 + room and bottom < high + 1000 and upper > low - 1000:
                 return False
         for other, bottom, upper in downward:
@@ -402,11 +403,13 @@ class Level:
     pair: bool
 
 
-def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside=True, quiet=frozenset(), apart=SPACE, clearance=800, lead=500):
+def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside=True, lead=500,
+             quiet=frozenset(), apart=SPACE, clearance=400, loose=frozenset(), spread=SPACE, room=400):
     """The cell from its rows and, for each channel from the bottom, its track levels from the
     bottom: a net, nets that share a level ("outn outp"), or a pair (one, other) on two adjacent
     levels that take the span of the farther pins of the two. Levels of quiet nets keep apart
-    from their neighbours, and their risers keep clearance from other risers; lead is the space
+    from their neighbours and their risers keep clearance from other risers; the pair levels of
+    loose nets keep spread from other pair levels and their risers keep room. Lead is the space
     under a channel's first level. With edge False the ports are labelled on the tracks, not on
     risers."""
     cell = layout.create_cell(name)
@@ -437,7 +440,8 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside
         for group, entry in enumerate(channels[index]):
             for nets in [entry.split()] if isinstance(entry, str) else [[net] for net in entry]:
                 width = max(200 if any(net in level.nets for level in found) else WIDE.get(net, 200) for net in nets)
-                y += lead if not found else apart if quiet & {*nets, *found[-1].nets} else space
+                twin = found and found[-1].pair and not isinstance(entry, str) and loose & {*nets, *found[-1].nets}
+                y += lead if not found else apart if quiet & {*nets, *found[-1].nets} else spread if twin else space
                 found.append(Level(nets, y + width // 2, width, group, not isinstance(entry, str)))
                 y += width
         levels.append(found)
@@ -473,7 +477,10 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside
 
     # risers: every port and every net in more than one channel
     if inside:
-        places = mirrored_columns(risers, stubs, levels, first, blocked, top if edge else None, ports, quiet, clearance)
+        def keep(net, other):
+            return clearance if quiet & {net, other} else room if loose & {net, other} else 400
+
+        places = mirrored_columns(risers, stubs, levels, first, blocked, top if edge else None, ports, keep)
     else:
         boxes = [trans * block.part.box for row in placed for trans, block in row]
         places = columns(risers, max(max(-box.left, box.right) for box in boxes) + COLUMN)
@@ -719,9 +726,14 @@ def transconductor(schematic, k, name):
     risers = [("inp", "inn"), ("outn", "outp"), "cmc", "vss", "vdd", ("sb1", "sb2"), ("eb1", "eb2"),
               ("cb1", "cb2"), ("gb1", "gb2"), "rangeb", "pcasb", "tail", "pcas", "ncas",
               "trim0", "trim1", "trim2", "trim3", "range"]
-    # signal risers 5 um clear of other risers, since they run the height of the cell side by side
-    return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet={"inp", "inn", "outp", "outn", "cmc"},
-                    apart=1000, clearance=5000)
+    # Signal risers keep 5 um from other risers, since they run the height of the cell side by
+    # side. The folding and source nodes keep their twin levels 1 um apart and the risers of half
+    # b's nodes 2 um from others, so that the cell's own poles stay near the schematic's, which
+    # the phase-lead resistors are sized for.
+    signals = {"inp", "inn", "outp", "outn", "cmc"}
+    nodes = {"sa1", "sa2", "sb1", "sb2", "fa1", "fa2", "fb1", "fb2", "eb1", "eb2", "cb1", "cb2", "gb1", "gb2", "pcasb", "rangeb"}
+    return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet=signals, apart=1000, clearance=5000,
+                    loose=nodes, spread=1000, room=2000)
 
 
 def cmfb(schematic, k, name):
