@@ -312,6 +312,6 @@ The range pin may be changed in operation. After a step either way the different
 Layout
 ------
 
-The equaliser is drawn by layout/equaliser.py with the kit's PCells and occupies 397,120 µm². Its capacitors are one common-centroid array of 22 units in a ring of dummies, each input pair is a common-centroid quad, and the degeneration branches are interleaved. It passes DRC and LVS on its own in signoff/equaliser.toml. The ladder and bias are not drawn yet.
+The equaliser is drawn by layout/equaliser.py with the kit's PCells and occupies 402,720 µm². Its capacitors are one common-centroid array of 22 units in a ring of dummies, each input pair is a common-centroid quad, and the degeneration branches are interleaved. It passes DRC and LVS on its own in signoff/equaliser.toml. The ladder and bias are not drawn yet.
 
 .. image:: layout_equaliser.png
