@@ -575,7 +575,8 @@ def child(cell, pins, nets):
 
 SPLIT = ("xma1", "xma2", "xmb1", "xmb2")
 
-# the resistor row's height, which sets the height of the cells in each row of the equaliser
+# Resistor segments of at most 110 um: the equaliser's area is least near there, as longer
+# segments make the tall cells taller and shorter ones make the wide cells wider.
 SEGMENT = 110e-6
 
 
