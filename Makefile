@@ -40,10 +40,19 @@ signoff:
 RUN ?= build/signoff/dontdroop/spec
 PLOTS ?= response flatness thd noise model
 
-.PHONY: plots
+.PHONY: plots results
 
 plots:
 	$(PYTHON) -m dontdroop.plots $(RUN) --out doc/plots --plots $(PLOTS)
+
+# results page of a run, doc/results/NAME.rst; RESULTS_RUN names the run on the page
+RESULTS_CONFIG ?= $(CONFIG)
+RESULTS_SPEC ?= build/signoff/$(basename $(notdir $(RESULTS_CONFIG)))/spec
+
+results:
+	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
+	$(PYTHON) -m dontdroop.results $(RESULTS_CONFIG) $(RESULTS_SPEC) --run "$(RESULTS_RUN)" \
+		--out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
 
 # corner crossings, outside CI
 # A run that fails is recorded and the others still run, so the target fails only at the end.

@@ -1,0 +1,115 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dontdroop import results
+from dontdroop.results import ResultsError
+
+CASE = Path(__file__).parent / "cases" / "results"
+CONFIG = CASE / "signoff" / "channel.toml"
+SPEC = CASE / "spec"
+
+
+def rows_of(text):
+    # list-table rows as lists of cells
+    rows, current = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            current = [line[7:]]
+            rows.append(current)
+        elif line.startswith("     - ") or line == "     -":
+            current.append(line[7:])
+    return {row[0]: row[1:] for row in rows}
+
+
+def copy_case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case" / "signoff" / "channel.toml", tmp_path / "case" / "spec"
+
+
+def test_locked_rows_come_from_the_included_file():
+    rows = results.read_rows(CONFIG)
+    assert [(row.name, row.locked) for row in rows] == [
+        ("flatness", True), ("stopband", True), ("trim_code", True),
+        ("ratio", False), ("thd_cold", False), ("settle", False)]
+
+
+def test_worst_of_each_corner_and_range():
+    table = rows_of(results.page(CONFIG, SPEC, "a test run", "Results"))
+    assert table["flatness"] == ["at most 0.6 dB", "0.31 / 0.42", "0.5 / 0.45", "", "extracted",
+                                 "met after extraction"]
+    assert table["stopband"][1:3] == ["33.1 / 31.2", ""]
+    assert table["trim_code"][1:4] == ["7 / 7", "", "1 to 2 (at 13.5 MS/s)"]
+
+
+def test_both_bounds_pick_the_value_nearest_either():
+    table = rows_of(results.page(CONFIG, SPEC, "a test run", "Results"))
+    assert table["ratio"][:3] == ["0.9 to 1.1", "0.95", "1.08"]
+
+
+def test_settings_and_single_range_are_named():
+    table = rows_of(results.page(CONFIG, SPEC, "a test run", "Results"))
+    assert table["thd_cold (temp = -20)"][3] == "-47.8 / -52.4"
+    assert table["settle"][1] == "0.76 (at 27 MS/s)"
+
+
+def test_page_names_the_run():
+    text = results.page(CONFIG, SPEC, "a clean-clone run of commit abc1234", "Results")
+    assert "a clean-clone run of commit abc1234" in text
+    assert text.index("Rows of the specification") < text.index("Rows of the project's own")
+
+
+def test_missing_values_fail(tmp_path):
+    config, spec = copy_case(tmp_path)
+    (spec / "values.csv").unlink()
+    with pytest.raises(ResultsError, match="cannot be read"):
+        results.page(config, spec, "run", "Results")
+
+
+def test_garbled_value_fails(tmp_path):
+    config, spec = copy_case(tmp_path)
+    text = (spec / "values.csv").read_text().replace("0.76,us", "0.7x6,us")
+    (spec / "values.csv").write_text(text)
+    with pytest.raises(ResultsError, match="not a number"):
+        results.page(config, spec, "run", "Results")
+
+
+def test_garbled_place_fails(tmp_path):
+    config, spec = copy_case(tmp_path)
+    text = (spec / "values.csv").read_text().replace("tt fs_mhz=27,0.76", "tt fs_mhz27,0.76")
+    (spec / "values.csv").write_text(text)
+    with pytest.raises(ResultsError, match="settings"):
+        results.page(config, spec, "run", "Results")
+
+
+def test_row_missing_from_the_table_fails(tmp_path):
+    config, spec = copy_case(tmp_path)
+    lines = (spec / "table.md").read_text().splitlines()
+    (spec / "table.md").write_text("\n".join(line for line in lines if "range change" not in line))
+    with pytest.raises(ResultsError, match="no row"):
+        results.page(config, spec, "run", "Results")
+
+
+def test_unknown_row_fails(tmp_path):
+    config, spec = copy_case(tmp_path)
+    with open(spec / "values.csv", "a") as stream:
+        stream.write("noise,slow,245.3,uV,extracted\n")
+    with pytest.raises(ResultsError, match="not in"):
+        results.page(config, spec, "run", "Results")
+
+
+def test_bad_header_fails(tmp_path):
+    config, spec = copy_case(tmp_path)
+    text = (spec / "values.csv").read_text().replace("row,where", "row,place")
+    (spec / "values.csv").write_text(text)
+    with pytest.raises(ResultsError, match="header"):
+        results.page(config, spec, "run", "Results")
+
+
+def test_command_writes_the_page(tmp_path):
+    out = tmp_path / "doc" / "results.rst"
+    assert results.main([str(CONFIG), str(SPEC), "--run", "a test run", "--out", str(out)]) == 0
+    assert out.read_text().startswith("Results\n=======\n")
+    with pytest.raises(SystemExit, match="error"):
+        results.main([str(CONFIG), str(tmp_path / "nothing"), "--run", "a test run", "--out", str(out)])
