@@ -3,11 +3,15 @@ CONFIG = signoff/dontdroop.toml
 
 .PHONY: test job design cell sense scaling wiring signoff crossings FORCE
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-job:
+job: $(PYTHON) build/gds/equaliser.gds
 	signoff sim $(CONFIG) job --corner tt
+
+.venv/bin/python:
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q numpy scipy pytest
 
 cell:
 	signoff sim $(CONFIG) transconductor --corner tt
@@ -84,6 +88,10 @@ KLAYOUT_PYTHON = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_
 .PHONY: layout layout-picture
 
 layout:
+	$(KLAYOUT_PYTHON) layout/equaliser.py
+
+build/gds/equaliser.gds: layout/equaliser.py spice/equaliser.spice spice/transconductor.spice spice/cmfb.spice \
+		spice/design.param
 	$(KLAYOUT_PYTHON) layout/equaliser.py
 
 layout-picture:
