@@ -9,8 +9,6 @@ equaliser boost at the band edge, in the trimmed channel
 .include spice/ladder.spice
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
 .options klu
 
 vsp sp 0 dc 1.75 ac 0.5

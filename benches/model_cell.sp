@@ -22,7 +22,6 @@ foreach r 0 1
   .include benches/cell_gout.ctl
 
   * density of the differential output current i(vop) - i(von), inputs shorted to vcm
-  * KLU breaks .noise, so the deck keeps the default sparse solver
   noise v(sense) vinp dec 5 1k 30meg
   setplot previous
   let density = onoise_spectrum^2

@@ -3,6 +3,8 @@ integrated differential output noise over the band
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
+* no .options klu here, as the other channel benches have: KLU breaks .noise
+
 vsp sp 0 dc 1.75 ac 0.5
 vsn sn 0 dc 1.75 ac 0.5 180
 rsp sp inp 1k

@@ -4,8 +4,6 @@ supply ripple to differential output after trim
 .param input_ac=0.5
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
 .options klu
 
 vsp sp 0 dc 1.75 ac {input_ac}

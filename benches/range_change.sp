@@ -3,8 +3,6 @@ channel settling after a change of the range pin
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
 .options klu
 
 * Every run changes the range both ways, so fs_mhz only picks the range that the run starts in.

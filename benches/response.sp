@@ -3,8 +3,6 @@ channel frequency response after trim
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
 .options klu
 
 vsp sp 0 dc 1.75 ac 0.5

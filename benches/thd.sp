@@ -3,8 +3,6 @@ channel distortion at 1 MHz and 1 Vpp differential output
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
 .options klu
 
 * sine peak per side, levelled in the control block to 1.00 Vpp differential out

@@ -112,9 +112,7 @@ foreach r 0 1
   echo "cmc_v_range$r = $vcmc"
 
   * noise factor at that code, 100 kHz to fb in 100 kHz steps
-  * The inputs are shorted by their sources. Half the differential density is taken per side,
-  * because the noise of the two sides is uncorrelated. KLU breaks .noise, so the deck keeps
-  * the default sparse solver.
+  * half the differential density is taken per side, because the two sides' noise is uncorrelated
   set gval = $&g
   let x = 5.5e6*(1 + $r)
   set band = $&x

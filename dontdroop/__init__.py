@@ -1,1 +1,0 @@
-"""Measurement and fit code of the dontdroop reconstruction filter."""

@@ -1,5 +1,3 @@
-"""Table of the figures that the benches print at the corner crossings."""
-
 import argparse
 import math
 import re

@@ -1,13 +1,3 @@
-"""Ladder and equaliser element values from the measured transconductor.
-
-The channel is solved as a nodal network of transconductors, each with its
-measured transconductance, parasitic pole, output conductance and input and
-output capacitance, plus the source, the load and the wire loads.  The
-capacitors and the terminating ratios are then adjusted until the network's
-response equals the ideal cascade in both ranges, which absorbs every
-parasitic pole, the output pole and the load.
-"""
-
 import argparse
 import csv
 import math
@@ -931,7 +921,7 @@ def write_param(values, cell, coefficients, source, stream):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="ladder and equaliser element values from the measured transconductor")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--cell", help="run.log of the transconductor bench")
     parser.add_argument("--cmfb", help="run.log of the cmfb bench, for the sense loading of each node")

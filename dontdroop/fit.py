@@ -1,5 +1,3 @@
-"""Minimax fit of the equaliser biquad to the DAC's 1/sinc."""
-
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Ideal responses: elliptic ladder prototype, equaliser biquad and their cascade."""
-
 import numpy as np
 
 FS_OVER_FB = 2.4545

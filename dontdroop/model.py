@@ -1,11 +1,3 @@
-"""Behavioural model of the channel at one corner.
-
-The ladder and the equaliser are the nodal network that design.py solves, with every cell,
-capacitor, lead resistor and wire as simulated at the corner.  On top of the linear network the
-model carries each cell's third-order nonlinearity, its supply coupling through mismatch and its
-output noise, and the thermal noise of every resistive branch.
-"""
-
 import math
 from dataclasses import dataclass, replace
 

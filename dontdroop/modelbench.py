@@ -1,9 +1,3 @@
-"""Model bench: the transistor channel and the block benches at one corner, then the model.
-
-Run by signoff as a command bench from the project's root, with the corner's models in
-$SIGNOFF_HEADER and the cells (the equaliser as extracted) in $SIGNOFF_NETLIST.
-"""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Datasheet plots from the spec folder of a sign-off run."""
-
 import argparse
 import csv
 import math
@@ -364,7 +362,7 @@ def plot_model(curves, limits, source, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="datasheet plots from the spec folder of a sign-off run")
     parser.add_argument("spec", type=Path, help="spec folder of a sign-off run, holding values.csv")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/dontdroop.limits.toml"))

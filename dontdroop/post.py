@@ -1,5 +1,3 @@
-"""Figures computed from the raw files that the channel benches write."""
-
 import argparse
 import math
 import os
@@ -65,7 +63,7 @@ def job_figures(data, fs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="figures computed from the raw files that the channel benches write")
     parser.add_argument("bench", choices=("response", "thd", "job"))
     arguments = parser.parse_args(argv)
     fs, fb = _rates()

@@ -1,5 +1,3 @@
-"""Reader for ngspice raw files, binary and ASCII, real and complex."""
-
 from pathlib import Path
 
 import numpy as np

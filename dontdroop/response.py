@@ -1,5 +1,3 @@
-"""Readers of frequency responses: gain, notch, -3 dB point, flatness, stopband."""
-
 import numpy as np
 
 from .rawfile import vector

@@ -1,5 +1,3 @@
-"""Tone amplitude, THD and peak of transient records."""
-
 import numpy as np
 
 _POINTS_PER_CYCLE = 64

@@ -1,5 +1,3 @@
-"""The datasheet plots' readers: each curve must give back its run's recorded figure."""
-
 import csv
 
 import numpy as np
