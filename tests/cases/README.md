@@ -14,3 +14,5 @@ trim_network.cir is a deck for tests/test_trim_search.py, which overrides its sc
 cell_scaling.log is written for tests/test_design.py in the form of the cell_scaling bench's log: k of 0.5, 1 and 2 at 10 and 20 MHz in both ranges, where k = 0.5 leads (h = 1.02 + 0.10j at 10 MHz) and has 2% more G per unit k, and k = 1 and 2 lag.
 
 extracted_equaliser.spice is a shortened netlist in the form of the equaliser's extraction, for tests/test_design.py: a few capacitors on each signal net, one between v1p and v1n, one on an inner net that the wiring must ignore, and some on the three common-mode control nets.
+
+results/ holds a small configuration (signoff/channel.toml including signoff/limits.toml) and a spec folder (values.csv, table.md) in the form that a signoff run writes, for tests/test_results.py. Its values are chosen so that each corner's worst differs from its first value, and the row with both bounds has its worst at the lower bound at tt and at the upper bound at slow.
