@@ -44,7 +44,7 @@ signoff:
 RUN ?= build/signoff/dontdroop/spec
 PLOTS ?= response flatness thd noise model
 
-.PHONY: plots results
+.PHONY: plots results psrr-corners
 
 plots:
 	$(PYTHON) -m dontdroop.plots $(RUN) --out doc/plots --plots $(PLOTS)
@@ -57,6 +57,15 @@ results:
 	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
 	$(PYTHON) -m dontdroop.results $(RESULTS_CONFIG) $(RESULTS_SPEC) --run "$(RESULTS_RUN)" \
 		--out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
+
+# psrr over the row's 16 mismatch samples at every corner, outside CI (doc/psrr.rst)
+PSRR_RUN = build/psrr-corners
+
+psrr-corners:
+	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
+	signoff sim $(CONFIG) psrr --corner tt,slow,fast --out $(PSRR_RUN) -j $(or $(JOBS),4)
+	$(PYTHON) -m dontdroop.results $(CONFIG) $(PSRR_RUN)/spec --rows psrr --title "PSRR at every corner" \
+		--run "$(RESULTS_RUN)" --out doc/results/psrr-corners.rst
 
 # corner crossings, outside CI
 # A run that fails is recorded and the others still run, so the target fails only at the end.

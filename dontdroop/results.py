@@ -204,11 +204,16 @@ def table(rows, values, status):
     return lines
 
 
-def page(config, spec, run, title):
+def page(config, spec, run, title, only=None):
     rows = read_rows(config)
+    if only:
+        missing = sorted(set(only) - {row.name for row in rows})
+        if missing:
+            raise ResultsError(f"{config}: has no rows {missing}")
+        rows = [row for row in rows if row.name in only]
     values = read_values(Path(spec) / "values.csv")
     status = read_status(Path(spec) / "table.md")
-    known = {row.name for row in rows}
+    known = {row.name for row in read_rows(config)}
     unknown = sorted(set(values) - known)
     if unknown:
         raise ResultsError(f"{spec}: rows {unknown} are not in {config}")
@@ -232,10 +237,12 @@ def main(argv=None):
     parser.add_argument("spec", help="the run's spec folder, holding values.csv and table.md")
     parser.add_argument("--run", required=True, help="what was run, for the page's first lines")
     parser.add_argument("--title", default="Results")
+    parser.add_argument("--rows", help="only these rows, with commas between them")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = page(arguments.config, arguments.spec, arguments.run, arguments.title)
+        only = arguments.rows.split(",") if arguments.rows else None
+        text = page(arguments.config, arguments.spec, arguments.run, arguments.title, only)
     except ResultsError as error:
         raise SystemExit(f"error: {error}")
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

@@ -113,3 +113,10 @@ def test_command_writes_the_page(tmp_path):
     assert out.read_text().startswith("Results\n=======\n")
     with pytest.raises(SystemExit, match="error"):
         results.main([str(CONFIG), str(tmp_path / "nothing"), "--run", "a test run", "--out", str(out)])
+
+
+def test_rows_can_be_chosen():
+    table = rows_of(results.page(CONFIG, SPEC, "run", "Results", only=["stopband", "settle"]))
+    assert sorted(set(table) - {"row"}) == ["settle", "stopband"]
+    with pytest.raises(ResultsError, match="no rows"):
+        results.page(CONFIG, SPEC, "run", "Results", only=["noise"])
