@@ -52,11 +52,12 @@ plots:
 # results page of a run, doc/results/NAME.rst; RESULTS_RUN names the run on the page
 RESULTS_CONFIG ?= $(CONFIG)
 RESULTS_SPEC ?= build/signoff/$(basename $(notdir $(RESULTS_CONFIG)))/spec
+RESULTS_TITLE ?= Results
 
 results:
 	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
 	$(PYTHON) -m dontdroop.results $(RESULTS_CONFIG) $(RESULTS_SPEC) --run "$(RESULTS_RUN)" \
-		--out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
+		--title "$(RESULTS_TITLE)" --out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
 
 # psrr over the row's 16 mismatch samples at every corner, outside CI (doc/psrr.rst)
 PSRR_RUN = build/psrr-corners

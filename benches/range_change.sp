@@ -50,7 +50,7 @@ foreach target 0 1
 end
 
 * range change at 2 us and back at 27 us, 2 ns edges
-* The nominal code 6 is kept rather than searched, because the settling does not depend on the trim
+* code 6 is kept rather than searched, because the settling does not depend on the trim
 * within a few codes and the search would cost six ac runs per corner.
 alterparam range_bit = $first
 reset

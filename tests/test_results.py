@@ -37,8 +37,7 @@ def test_locked_rows_come_from_the_included_file():
 
 def test_worst_of_each_corner_and_range():
     table = rows_of(results.page(CONFIG, SPEC, "a test run", "Results"))
-    assert table["flatness"] == ["at most 0.6 dB", "0.31 / 0.42", "0.5 / 0.45", "", "extracted",
-                                 "met after extraction"]
+    assert table["flatness"] == ["at most 0.6 dB", "0.31 / 0.42", "0.5 / 0.45", "", "met"]
     assert table["stopband"][1:3] == ["33.1 / 31.2", ""]
     assert table["trim_code"][1:4] == ["7 / 7", "", "1 to 2 (at 13.5 MS/s)"]
 
@@ -120,3 +119,15 @@ def test_rows_can_be_chosen():
     assert sorted(set(table) - {"row"}) == ["settle", "stopband"]
     with pytest.raises(ResultsError, match="no rows"):
         results.page(CONFIG, SPEC, "run", "Results", only=["noise"])
+
+
+def test_samples_give_their_worst():
+    rows = results.read_rows(CONFIG)
+    values = results.read_values(SPEC / "values.csv")
+    assert results.parse_where("tt fs_mhz=27 sample 12") == ("tt", {"fs_mhz": "27", "sample": "12"})
+    sampled = [results.Value("tt", {"fs_mhz": "27", "sample": str(number)}, value, "")
+               for number, value in enumerate([34.0, 31.5, 36.0], 1)]
+    stopband = next(row for row in rows if row.name == "stopband")
+    assert results.cell_text(stopband, sampled) == "31.5 (at 27 MS/s)"
+    assert results.settings_text(sampled) == ""
+    assert values["stopband"][0].point == {"fs_mhz": "13.5"}
