@@ -5,6 +5,11 @@
 * 100 Gohm from every node to ground, far below any conductance of the channel, shortens the gmin
 * stepping of each operating point at the slow corner from about 110 s to 20 s
 .options rshunt=1e11
+
+* no direct Newton attempt, which never converges on the channel, and at most 15 iterations
+* for a gmin step rather than 50, so that a step that will fail is retried sooner at a smaller
+* ratio: each operating point takes a third to a half fewer iterations, to the same solution
+.options noopiter itl2=15
 .include spice/channel.spice
 .param code=6
 .param supply_ac=0

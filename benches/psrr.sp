@@ -1,13 +1,12 @@
 supply ripple to differential output after trim
 .param fb_hz={fs_mhz*1e6/2.4545}
 .param range_bit={fs_mhz > 20 ? 1 : 0}
-.param input_ac=0.5
 .include benches/channel_fixture.inc
 
 .options klu
 
-vsp sp 0 dc 1.75 ac {input_ac}
-vsn sn 0 dc 1.75 ac {input_ac} 180
+vsp sp 0 dc 1.75 ac 0.5
+vsn sn 0 dc 1.75 ac 0.5 180
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -15,9 +14,10 @@ rsn sn inn 1k
 .include benches/trim_search.ctl
 
 * ripple on vdd alone, worst point from 1 kHz to the band edge
-alterparam input_ac = 0
-alterparam supply_ac = 1
-reset
+* alter rather than alterparam and reset, which would parse the extracted channel again
+alter vsp acmag = 0
+alter vsn acmag = 0
+alter vdd acmag = 1
 
 * 20 points a decade, the last on fb itself and the first at or below 1 kHz
 let band_points = ceil(20*log10(trim_fb/1e3))

@@ -1,6 +1,7 @@
 * trim code search, included in the .control block of every channel bench
-* needs .csparam trim_fb (band edge, Hz) and trim_target (dB), the channel output on outp/outn,
-* and the input sources' ac magnitudes set; leaves the circuit at the chosen code
+* needs .csparam trim_fb (band edge, Hz), trim_target (dB) and supply_v, the code's bits on the
+* sources vtrim0 to vtrim3 at supply_v or 0 V, .param code behind them, the channel output on
+* outp/outn, and the input sources' ac magnitudes set; leaves the circuit at the chosen code
 set trim_low = 0
 set trim_high = 15
 set trim_step = 0
@@ -28,8 +29,13 @@ while $trim_searching = 1
       set trim_code = "$&trim_mid"
     end
   end
-  alterparam code = $trim_code
-  reset
+  * the code goes to the sources by alter, not alterparam and reset: a reset parses the
+  * extracted channel again, about 5 s each time
+  foreach trim_bit 0 1 2 3
+    let trim_level = supply_v * (floor($trim_code / 2^$trim_bit) - 2 * floor($trim_code / 2^($trim_bit + 1)))
+    set trim_level = "$&trim_level"
+    alter vtrim$trim_bit dc = $trim_level
+  end
   * three points put the middle one exactly at 1.5 fb
   * a failed operating point leaves no output vector and the old gain in place, so the gain
   * is set to a sentinel first and checked after the run
@@ -92,6 +98,11 @@ if trim_error_low <= trim_error_high
 else
   set trim_code = $trim_high
 end
+foreach trim_bit 0 1 2 3
+  let trim_level = supply_v * (floor($trim_code / 2^$trim_bit) - 2 * floor($trim_code / 2^($trim_bit + 1)))
+  set trim_level = "$&trim_level"
+  alter vtrim$trim_bit dc = $trim_level
+end
+* alterparam keeps the code for a bench that resets later
 alterparam code = $trim_code
-reset
 echo "trim_code = $trim_code"

@@ -79,6 +79,7 @@ def test_search_finds_nearest_code(tmp_path, scale, code):
     chosen = int(field(r"^trim_code = (\d+)$", result.stdout))
     assert chosen == code
     assert float(field(r"^v\(level\) = (\S+)$", result.stdout)) == chosen
+    assert float(field(r"^level_after_reset = (\S+)$", result.stdout)) == chosen
 
 
 @pytest.mark.parametrize("trim_power", [-1, 0])

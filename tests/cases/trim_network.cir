@@ -6,39 +6,48 @@ rc ladder whose natural frequency follows the trim code
 .param trim_power=1
 .param fb_hz=10meg
 .param trim_target_db=-20.2
-.param natural_hz={fb_hz*scale*pow(1 + 0.033*(code - 7), trim_power)}
 .param ladder_ohm=1k
-.param ladder_farad={1/(2*3.141592653589793*natural_hz*ladder_ohm)}
+.param ladder_farad={1/(2*3.141592653589793*fb_hz*scale*ladder_ohm)}
 .csparam trim_fb={fb_hz}
 .csparam trim_target={trim_target_db}
+.csparam supply_v=1
+
+* code bits as the channel fixture drives them, here from a 1 V supply
+vtrim0 trim0 0 {code-2*floor(code/2)}
+vtrim1 trim1 0 {floor(code/2)-2*floor(code/4)}
+vtrim2 trim2 0 {floor(code/4)-2*floor(code/8)}
+vtrim3 trim3 0 {floor(code/8)}
+blevel level 0 v = v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3)
 
 * balanced drive, 1 V differential
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac 0.5 180
 
 * three equal sections per side, output open: h = 1/(p^3 + 5 p^2 + 6 p + 1) with p = s r c
-* r and c give r c = 1/(2 pi natural_hz)
-rfirstp inp firstp {ladder_ohm}
+* each series resistor is a conductance scaled by g(code)^trim_power, so that r c follows the code
+bscale scale 0 v = pow(1 + 0.033*(v(level) - 7), trim_power)
+bfirstp inp firstp i = v(inp, firstp)*v(scale)/ladder_ohm
 cfirstp firstp 0 {ladder_farad}
-rsecondp firstp secondp {ladder_ohm}
+bsecondp firstp secondp i = v(firstp, secondp)*v(scale)/ladder_ohm
 csecondp secondp 0 {ladder_farad}
-rthirdp secondp outp {ladder_ohm}
+bthirdp secondp outp i = v(secondp, outp)*v(scale)/ladder_ohm
 cthirdp outp 0 {ladder_farad}
-rfirstn inn firstn {ladder_ohm}
+bfirstn inn firstn i = v(inn, firstn)*v(scale)/ladder_ohm
 cfirstn firstn 0 {ladder_farad}
-rsecondn firstn secondn {ladder_ohm}
+bsecondn firstn secondn i = v(firstn, secondn)*v(scale)/ladder_ohm
 csecondn secondn 0 {ladder_farad}
-rthirdn secondn outn {ladder_ohm}
+bthirdn secondn outn i = v(secondn, outn)*v(scale)/ladder_ohm
 cthirdn outn 0 {ladder_farad}
-
-* code level, read back after the search
-vlevel level 0 {code}
 
 .control
 .include benches/trim_search.ctl
 
-* code the circuit is left at
+* code the circuit is left at, and after a reset, as a bench that resets later sees it
 op
 print v(level)
+reset
+op
+let level_after_reset = v(level)
+print level_after_reset
 .endc
 .end
