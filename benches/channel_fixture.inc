@@ -8,7 +8,8 @@
 
 * no direct Newton attempt, which never converges on the channel, and at most 15 iterations
 * for a gmin step rather than 50, so that a step that will fail is retried sooner at a smaller
-* ratio: each operating point takes a third to a half fewer iterations, to the same solution
+* ratio: each operating point takes a third to a half fewer iterations and lands within a few
+* nanovolts of the same solution
 .options noopiter itl2=15
 .include spice/channel.spice
 .param code=6
