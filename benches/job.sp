@@ -23,6 +23,11 @@ rsn sn inn 1k
 .control
 .include benches/trim_search.ctl
 
+* The fixture's shorter gmin stepping starts the transient a few nanovolts away, which moves its
+* time steps and the peaks in their fourth digit, so the transient gets the default options.
+reset
+option noopiter=0 itl2=50
+
 * four periods of the low tone, the last two analysed
 let period = 27 * sample_s
 let stop = 4 * period
