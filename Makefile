@@ -3,11 +3,15 @@ CONFIG = signoff/dontdroop.toml
 
 .PHONY: test job design cell sense scaling wiring signoff crossings FORCE
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-job:
+job: $(PYTHON) build/gds/equaliser.gds
 	signoff sim $(CONFIG) job --corner tt
+
+.venv/bin/python:
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q numpy scipy pytest
 
 cell:
 	signoff sim $(CONFIG) transconductor --corner tt
@@ -40,10 +44,29 @@ signoff:
 RUN ?= build/signoff/dontdroop/spec
 PLOTS ?= response flatness thd noise model
 
-.PHONY: plots
+.PHONY: plots results psrr-corners
 
 plots:
 	$(PYTHON) -m dontdroop.plots $(RUN) --out doc/plots --plots $(PLOTS)
+
+# results page of a run, doc/results/NAME.rst; RESULTS_RUN names the run on the page
+RESULTS_CONFIG ?= $(CONFIG)
+RESULTS_SPEC ?= build/signoff/$(basename $(notdir $(RESULTS_CONFIG)))/spec
+RESULTS_TITLE ?= Results
+
+results:
+	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
+	$(PYTHON) -m dontdroop.results $(RESULTS_CONFIG) $(RESULTS_SPEC) --run "$(RESULTS_RUN)" \
+		--title "$(RESULTS_TITLE)" --out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
+
+# psrr over the row's 16 mismatch samples at every corner, outside CI (doc/psrr.rst)
+PSRR_RUN = build/psrr-corners
+
+psrr-corners:
+	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
+	signoff sim $(CONFIG) psrr --corner tt,slow,fast --out $(PSRR_RUN) -j $(or $(JOBS),4)
+	$(PYTHON) -m dontdroop.results $(CONFIG) $(PSRR_RUN)/spec --rows psrr --title "PSRR at every corner" \
+		--run "$(RESULTS_RUN)" --out doc/results/psrr-corners.rst
 
 # corner crossings, outside CI
 # A run that fails is recorded and the others still run, so the target fails only at the end.
@@ -75,6 +98,10 @@ KLAYOUT_PYTHON = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_
 .PHONY: layout layout-picture coupling
 
 layout:
+	$(KLAYOUT_PYTHON) layout/equaliser.py
+
+build/gds/equaliser.gds: layout/equaliser.py spice/equaliser.spice spice/transconductor.spice spice/cmfb.spice \
+		spice/design.param
 	$(KLAYOUT_PYTHON) layout/equaliser.py
 
 layout-picture:

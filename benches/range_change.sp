@@ -3,8 +3,10 @@ channel settling after a change of the range pin
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
+* The fixture's shorter gmin stepping lands on another point within the tolerance, which moves
+* the transient's time points; the settling time is one of them, so this bench keeps the defaults.
+.options noopiter=0 itl2=50
+
 .options klu
 
 * Every run changes the range both ways, so fs_mhz only picks the range that the run starts in.
@@ -52,7 +54,7 @@ foreach target 0 1
 end
 
 * range change at 2 us and back at 27 us, 2 ns edges
-* The nominal code 6 is kept rather than searched, because the settling does not depend on the trim
+* code 6 is kept rather than searched, because the settling does not depend on the trim
 * within a few codes and the search would cost six ac runs per corner.
 alterparam range_bit = $first
 reset
