@@ -100,7 +100,7 @@ KLAYOUT_PYTHON = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_
 layout:
 	$(KLAYOUT_PYTHON) layout/equaliser.py
 
-build/gds/equaliser.gds: layout/equaliser.py spice/equaliser.spice spice/transconductor.spice spice/cmfb.spice \
+build/gds/equaliser.gds: layout/equaliser.py dontdroop/design.py spice/equaliser.spice spice/transconductor.spice spice/cmfb.spice \
 		spice/design.param
 	$(KLAYOUT_PYTHON) layout/equaliser.py
 
