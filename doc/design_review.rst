@@ -125,8 +125,8 @@ The plan was reviewed before design work against the specification alone, by wor
    * - D4
      - PSRR is held at the typical corner alone with 1.2 dB of margin, set by the drawn equaliser's uneven coupling of its differential nets to vdd and the bias lines.
      - costs margin
-     - A symmetric route of every differential pair of the equaliser, and the 16 samples run at slow and fast as well. Not done yet.
-     - not covered yet; the psrr row at tt holds the locked limit meanwhile
+     - Each cell of the equaliser is placed and routed as the mirror image of itself, the capacitor array's p and n units are mirror images, and the top channel's pairs run side by side with neighbours of their own span (doc/failures/equaliser-shielded-routing.rst). Thirteen inner pairs of the cells stay outside the coupling bound to vss by up to 2.5 fF (signoff/pending).
+     - ``make coupling`` (per-side coupling of every pair from the extraction, tests/test_coupling.py); the psrr row at tt; ``make psrr-corners`` runs the 16 samples at slow and fast too (doc/results/psrr-corners.rst)
    * - D5
      - Fast process at -20 C trimmed to code 0, with no code in hand.
      - costs margin
@@ -135,5 +135,5 @@ The plan was reviewed before design work against the specification alone, by wor
    * - D6
      - CI took 40 min 25 s against its 30 min aim, mostly in the job bench at 13.5 MS/s and the gmin stepping of every operating point of the extracted channel.
      - costs time
-     - Shorter transients, operating points started from the last, and the extraction's coupling threshold measured against the printed figures. Not done yet.
-     - not covered yet; doc/timing.rst records each clean-clone CI run
+     - The channel's operating points skip the direct Newton attempt and take shorter gmin steps, and the trim search sets the code by ``alter`` without parsing the channel again. Starting an operating point from the last was tried and does not work in ngspice, and the transients were not shortened, because the job bench's peaks still settle in its analysed window. The CI run is still over 30 min.
+     - doc/timing.rst records the bench times and each clean-clone CI run

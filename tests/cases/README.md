@@ -16,3 +16,5 @@ cell_scaling.log is written for tests/test_design.py in the form of the cell_sca
 extracted_equaliser.spice is a shortened netlist in the form of the equaliser's extraction, for tests/test_design.py: a few capacitors on each signal net, one between v1p and v1n, one on an inner net that the wiring must ignore, and some on the three common-mode control nets.
 
 results/ holds a small configuration (signoff/channel.toml including signoff/limits.toml) and a spec folder (values.csv, table.md) in the form that a signoff run writes, for tests/test_results.py. Its values are chosen so that each corner's worst differs from its first value, and the row with both bounds has its worst at the lower bound at tt and at the upper bound at slow.
+
+coupling_equaliser.spice is a shortened netlist in the form of the equaliser's extraction, for tests/test_coupling.py: outp and outn carry the uneven coupling to vdd that an earlier layout had (15.6 and 4.8 fF), v2p twice the capacitance to vss of v2n, split over two capacitors on v2n, and pairs that lie just inside and just outside the bound of 10% or 1 fF.
