@@ -39,7 +39,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # datasheet plots from the spec folder of a run, by default the last signoff run
-# It needs matplotlib in the venv (.venv/bin/pip install matplotlib). PLOTS picks some of the
+# it needs matplotlib in the venv (.venv/bin/pip install matplotlib). PLOTS picks some of the
 # five, because only runs whose noise bench writes noise.raw give the noise plot.
 RUN ?= build/signoff/dontdroop/spec
 PLOTS ?= response flatness thd noise model

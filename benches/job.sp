@@ -5,8 +5,6 @@ whole channel from a zero-order-hold staircase at full scale
 .param tone=0.25
 .include benches/channel_fixture.inc
 
-* KLU solves the extracted equaliser about 1.5 times as fast; the noise bench keeps the default
-* solver, because KLU breaks .noise
 .options klu
 
 * DAC staircase of tones at fs/27 and 10 fs/27, 0.25 V peak differential each, 2 ns edges
@@ -23,7 +21,7 @@ rsn sn inn 1k
 .control
 .include benches/trim_search.ctl
 
-* The fixture's shorter gmin stepping starts the transient a few nanovolts away, which moves its
+* the fixture's shorter gmin stepping starts the transient a few nanovolts away, which moves its
 * time steps and the peaks in their fourth digit, so the transient gets the default options.
 reset
 option noopiter=0 itl2=50

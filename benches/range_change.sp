@@ -3,13 +3,13 @@ channel settling after a change of the range pin
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
-* The fixture's shorter gmin stepping lands on another point within the tolerance, which moves
+* the fixture's shorter gmin stepping lands on another point within the tolerance, which moves
 * the transient's time points; the settling time is one of them, so this bench keeps the defaults.
 .options noopiter=0 itl2=50
 
 .options klu
 
-* Every run changes the range both ways, so fs_mhz only picks the range that the run starts in.
+* every run changes the range both ways, so fs_mhz only picks the range that the run starts in.
 .csparam first_range={range_bit}
 
 * 0.3 V differential dc input, which the channel passes at unity gain in both ranges
@@ -25,7 +25,7 @@ let supply = supply_v
 set supply = "$&supply"
 
 * settled output in each range
-* A failed op leaves the previous plot current, so every plot is destroyed before the next op
+* a failed op leaves the previous plot current, so every plot is destroyed before the next op
 * and a level still at its sentinel stops the run.
 foreach target 0 1
   alterparam range_bit = $target
@@ -73,7 +73,7 @@ if end_time < 51.9u
 end
 
 * settling into each range, over the 25 us that follow its step
-* An output that never settles stays outside its band to the end and reads about 25 us.
+* an output that never settles stays outside its band to the end and reads about 25 us.
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn))/2
 compose final_level values $level_0 $level_1

@@ -25,7 +25,7 @@ cvcm vcm 0 0.2p
 .nodeset v(xdut.n1)=0.8 v(xdut.p1)={vdd-1.45} v(tail)=1.23 v(ncas)=1.5 v(pcas)={vdd-2.05} v(vcm)=1.77 v(bias)=1.2
 
 * zero-current state, held through the transient's op and released at t = 0
-* A 10 us ramp couples about 0.3 uA per pF into the lines and can start a core that has no
+* a 10 us ramp couples about 0.3 uA per pF into the lines and can start a core that has no
 * working start-up branch, so the start at static supply is the real test. Its op solves every
 * other node against the held ones (no uic), so the release moves no charge. At static = 0 the
 * same values are the unpowered state.
@@ -47,7 +47,7 @@ echo "core_expected_ua = $&expected_ua"
 set expected = $&expected
 
 * settling within 1% of the expected current, from the end of the ramp or the release
-* A core that never starts stays outside the band to the end and reads 40 or 50 us.
+* a core that never starts stays outside the band to the end and reads 40 or 50 us.
 foreach s 0 1
   alterparam static = $s
   reset

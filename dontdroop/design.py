@@ -101,7 +101,7 @@ FREE = (*LADDER_FREE, "k_e2", "k_e5")
 # whole numbers of one unit (ceu_f), as many as equaliser.spice repeats, and the solve moves the unit
 EQUALISER_UNITS = {"ce1_f": 10, "ce2_f": 1}
 
-# Once the levels are set, ce1 takes a unit more or less while each step buys UNITS_STEP_DB of
+# once the levels are set, ce1 takes a unit more or less while each step buys UNITS_STEP_DB of
 # flatness, and ce2 keeps its count, because v2's capacitance is mostly the parasitics of the five
 # cells on it. A count can also buy flatness by trading c1 and c3, which moves the node peaks, so a
 # step must leave the ladder's capacitors within UNITS_LADDER_MOVE.
@@ -124,7 +124,7 @@ LEVEL_GROUPS = {"ladder": ("n1", "n3"), "nl": ("nl",), "v1": ("v1",), "v2": ("v2
 LEVEL_TOLERANCE = 0.005
 BUDGET_TOLERANCE = 0.001
 
-# The square-root rule holds while a level change keeps every transfer function, but the solve
+# the square-root rule holds while a level change keeps every transfer function, but the solve
 # refits the equaliser after each change and a cell's phase depends on its k, so the rule's levels
 # can come out noisier or less flat. The solve therefore also tries the way back to the levels it
 # started from, in these steps, and keeps the quietest design whose flatness stays within

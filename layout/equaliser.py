@@ -575,7 +575,7 @@ def child(cell, pins, nets):
 
 SPLIT = ("xma1", "xma2", "xmb1", "xmb2")
 
-# Resistor segments of at most 110 um: the equaliser's area is least near there, as longer
+# resistor segments of at most 110 um: the equaliser's area is least near there, as longer
 # segments make the tall cells taller and shorter ones make the wide cells wider.
 SEGMENT = 110e-6
 
@@ -709,7 +709,7 @@ def transconductor(schematic, k, name):
     twin with the same span."""
     rows = transconductor_rows(schematic.devices("transconductor", {"k": k}))
 
-    # The two nodes of each trim switch take a level each, only as long as their own pins: as
+    # the two nodes of each trim switch take a level each, only as long as their own pins: as
     # twins of one span they ran the cell's width side by side and put 9 fF across each open
     # switch, a path past the switches of the branches that are off.
     switched = [f"m{half}{bit}{end}" for bit in range(4) for half in "ab" for end in "ab"]
@@ -727,7 +727,7 @@ def transconductor(schematic, k, name):
     risers = [("inp", "inn"), ("outn", "outp"), "cmc", "vss", "vdd", ("sb1", "sb2"), ("eb1", "eb2"),
               ("cb1", "cb2"), ("gb1", "gb2"), "rangeb", "pcasb", "tail", "pcas", "ncas",
               "trim0", "trim1", "trim2", "trim3", "range"]
-    # Signal risers keep 5 um from other risers, since they run the height of the cell side by
+    # signal risers keep 5 um from other risers, since they run the height of the cell side by
     # side. The folding and source nodes keep their twin levels 1 um apart and the risers of half
     # b's nodes 2 um from others, so that the cell's own poles stay near the schematic's, which
     # the phase-lead resistors are sized for.
@@ -831,7 +831,7 @@ def equaliser(schematic):
         [blocks[name] for name in upper],
     ]
     pairs = (("v1p", "v1n"), ("ce2p_top", "ce2n_top"), ("ce1p_top", "ce1n_top"), ("v2p", "v2n"), ("inp", "inn"), ("outp", "outn"))
-    # The pairs of the lower row lie under the supply and bias tracks and those of the upper row
+    # the pairs of the lower row lie under the supply and bias tracks and those of the upper row
     # above them, so that few wires cross the other block. The substrate and the neighbours load
     # a track's two edges, so each pair has tracks of about its span beside both of its levels or
     # beside neither, and a control track between each block and the supply and bias tracks.

@@ -4,7 +4,7 @@
 
 * feedforward: 0.1 pF per side per unit k makes the loop gain above the cmc pole about
 * 0.2 of the cells' cmc transconductance over the node, a single-pole slope through crossover.
-* Each side sees it as node capacitance for the differential signal, so the design
+* each side sees it as node capacitance for the differential signal, so the design
 * solve must take it out of the node capacitors (the cmfb bench prints it)
 .param cffu=0.1p
 .param aff='sqrt(cffu*k/1.5e-3)'
