@@ -135,5 +135,5 @@ The plan was reviewed before design work against the specification alone, by wor
    * - D6
      - CI took 40 min 25 s against its 30 min aim, mostly in the job bench at 13.5 MS/s and the gmin stepping of every operating point of the extracted channel.
      - costs time
-     - The channel's operating points skip the direct Newton attempt and take shorter gmin steps, and the trim search sets the code by ``alter`` without parsing the channel again. Starting an operating point from the last was tried and does not work in ngspice, and the transients were not shortened, because the job bench's peaks still settle in its analysed window. The CI run is still over 30 min.
+     - The channel's operating points skip the direct Newton attempt and take shorter gmin steps, and the trim search sets the code by ``alter`` without parsing the channel again. Starting an operating point from the last was tried and does not work in ngspice, and the transients were not shortened, because the job bench's peaks still settle in its analysed window. The clean-clone CI run of commit a670df9 took 40 min 7 s, against 89 min 54 s before the cuts, and is still over its 30 min aim.
      - doc/timing.rst records the bench times and each clean-clone CI run

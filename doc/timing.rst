@@ -200,7 +200,12 @@ Not taken
    * - job bench with one settling repeat rather than two
      - not run: in the CI run above, at tt and 27 MS/s, all six printed peaks fall in the first of the two analysed repeats, so the channel is still settling at the printed digits, and a shorter settling would change them
 
+Clean-clone run after the cuts
+------------------------------
+
+``.ci/run`` of commit a670df9 (the cuts above and the redrawn equaliser) in a clean clone with an empty HOME took 40 min 7 s on 8 cores with 16,933 s of user CPU (``/usr/bin/time``), against 89 min 54 s and 26,806 s for 8e59b2c. It shared the machine with one pytest run of 43 s and nothing else, while the run of 8e59b2c shared it with crossing runs and bench comparisons on four to six cores, so part of the difference is the quieter machine. The dontdroop sign-off's spec check took 2,127 s against 4,944 s, and the equaliser's boost rows 187 s against 351 s. Both configurations ended as before (SIGNOFF PASS and SIGNOFF OPEN). The run is still 10 min over its 30 min aim. By the file times of its run folders, the 32 psrr runs took 4,442 s together (154 s at most), the 12 thd runs 3,718 s (356 s at most), the 6 job runs 3,184 s (634 s at most, tt at 13.5 MS/s) and the 6 model runs 1,584 s, so the thd and job transients and the psrr bench's 32 trim searches are now most of it.
+
 Not run
 -------
 
-The whole CI was not run on the new commits, so its time after the cuts is not known. The comparisons above cover every bench that includes benches/channel_fixture.inc, and the model bench, at the points listed; the other corners, ranges and psrr samples 3 to 16 were not compared. The stability, startup, transconductor, cmfb and trim benches do not include the fixture and did not change.
+The bench-by-bench comparisons below were made before that run. The comparisons above cover every bench that includes benches/channel_fixture.inc, and the model bench, at the points listed; the other corners, ranges and psrr samples 3 to 16 were not compared. The stability, startup, transconductor, cmfb and trim benches do not include the fixture and did not change.

@@ -19,3 +19,5 @@ Attempts:
 3. Centring by 0.1 dB (k_e5 1.0663): the boost read 2.2799 / 2.2077 dB at slow and 2.5020 / 2.1943 dB at fast (``signoff sim signoff/equaliser.toml boost --corner X``, extracted), still below 2.22 dB at 27 MS/s in both, while the job rows at tt read 0.3992 / 0.5638 dB (``signoff sim signoff/dontdroop.toml job --corner tt``).
 
 The job row at tt and the boost row at slow and fast pull the boost at fb in opposite directions by more than the 0.6 dB window of the boost row allows, so no single nominal meets both. The design stays at the solve of commit 822c9d2 (no centring), whose clean-clone ``.ci/run`` ended SIGNOFF PASS for dontdroop, and the boost row stands in signoff/pending with its best figure. Meeting it needs a smaller spread, about 0.4 dB over the corners now: more cap_cmim on v2 and the output against the cells' and the wiring's capacitance, or trim branches whose capacitance does not grow as 1/k.
+
+After the equaliser was redrawn with mirrored cells (commit a670df9, doc/failures/equaliser-shielded-routing.rst), its clean-clone ``.ci/run`` read the boost as 2.5880 / 2.4950 dB at tt, 2.1937 / 2.1404 dB at slow and 2.4082 / 2.0659 dB at fast, so the spread is unchanged. Its job bench at tt trimmed to code 8 in both ranges and read -0.0767 / -0.2040 dB, where the earlier layout trimmed to codes 8 / 7 and read -0.1028 / 0.4517 dB. A layout on the way to that one moved the boost bench at tt, 27 MS/s to code 8 as well, where it read 1.73 to 1.90 dB against 2.49 dB at code 7. The step from code 7 to code 8 switches every degeneration branch at once and takes about 0.6 dB from the equaliser's gain at fb, several times what one step of 3.3% of G gives. The boost's dependence on the code, strongest at that carry, is the cause to attack next, before any centring, because the job row's position at tt depends on the same step.
