@@ -30,7 +30,6 @@ class Value:
     corner: str
     point: dict
     value: float
-    netlist: str
 
 
 def _load_toml(path):
@@ -80,13 +79,15 @@ def parse_where(text):
     return fields[0], point
 
 
-def read_values(path):
-    path = Path(path)
+def _read_lines(path):
     try:
-        lines = path.read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except OSError as error:
         raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
-    reader = csv.reader(lines)
+
+
+def read_values(path):
+    reader = csv.reader(_read_lines(path))
     header = next(reader, None)
     if header != VALUE_FIELDS:
         raise ResultsError(f"{path}: the header is {header}, not {VALUE_FIELDS}")
@@ -95,7 +96,7 @@ def read_values(path):
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(VALUE_FIELDS):
             raise ResultsError(f"{path}:{number}: {len(fields)} fields, not {len(VALUE_FIELDS)}")
-        name, where, printed, _, netlist = fields
+        name, where, printed = fields[:3]
         try:
             value = float(printed)
         except ValueError:
@@ -106,18 +107,14 @@ def read_values(path):
             corner, point = parse_where(where)
         except ResultsError as error:
             raise ResultsError(f"{path}:{number}: {error}") from None
-        values.setdefault(name, []).append(Value(corner, point, value, netlist))
+        values.setdefault(name, []).append(Value(corner, point, value))
     if not values:
         raise ResultsError(f"{path}: holds no value")
     return values
 
 
 def read_status(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
+    lines = _read_lines(path)
 
     def cells(line):
         return [cell.strip() for cell in line.strip().strip("|").split("|")]

@@ -66,27 +66,19 @@ def test_missing_values_fail(tmp_path):
         results.page(config, spec, "run", "Results")
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("values.csv", "0.76,us", "0.7x6,us", "not a number"),
+    ("values.csv", "tt fs_mhz=27,0.76", "tt fs_mhz27,0.76", "settings"),
+    ("values.csv", "row,where", "row,place", "header"),
+    ("table.md", "| range change | at most 20 | 0.76 | us | tt fs_mhz=27 | 0.76 | 0.76 | met on the schematic |\n", "",
+     "no row"),
+])
+def test_garbled_input_fails(tmp_path, name, old, new, message):
     config, spec = copy_case(tmp_path)
-    text = (spec / "values.csv").read_text().replace("0.76,us", "0.7x6,us")
-    (spec / "values.csv").write_text(text)
-    with pytest.raises(ResultsError, match="not a number"):
-        results.page(config, spec, "run", "Results")
-
-
-def test_garbled_place_fails(tmp_path):
-    config, spec = copy_case(tmp_path)
-    text = (spec / "values.csv").read_text().replace("tt fs_mhz=27,0.76", "tt fs_mhz27,0.76")
-    (spec / "values.csv").write_text(text)
-    with pytest.raises(ResultsError, match="settings"):
-        results.page(config, spec, "run", "Results")
-
-
-def test_row_missing_from_the_table_fails(tmp_path):
-    config, spec = copy_case(tmp_path)
-    lines = (spec / "table.md").read_text().splitlines()
-    (spec / "table.md").write_text("\n".join(line for line in lines if "range change" not in line))
-    with pytest.raises(ResultsError, match="no row"):
+    text = (spec / name).read_text()
+    assert old in text
+    (spec / name).write_text(text.replace(old, new))
+    with pytest.raises(ResultsError, match=message):
         results.page(config, spec, "run", "Results")
 
 
@@ -95,14 +87,6 @@ def test_unknown_row_fails(tmp_path):
     with open(spec / "values.csv", "a") as stream:
         stream.write("noise,slow,245.3,uV,extracted\n")
     with pytest.raises(ResultsError, match="not in"):
-        results.page(config, spec, "run", "Results")
-
-
-def test_bad_header_fails(tmp_path):
-    config, spec = copy_case(tmp_path)
-    text = (spec / "values.csv").read_text().replace("row,where", "row,place")
-    (spec / "values.csv").write_text(text)
-    with pytest.raises(ResultsError, match="header"):
         results.page(config, spec, "run", "Results")
 
 
@@ -125,7 +109,7 @@ def test_samples_give_their_worst():
     rows = results.read_rows(CONFIG)
     values = results.read_values(SPEC / "values.csv")
     assert results.parse_where("tt fs_mhz=27 sample 12") == ("tt", {"fs_mhz": "27", "sample": "12"})
-    sampled = [results.Value("tt", {"fs_mhz": "27", "sample": str(number)}, value, "")
+    sampled = [results.Value("tt", {"fs_mhz": "27", "sample": str(number)}, value)
                for number, value in enumerate([34.0, 31.5, 36.0], 1)]
     stopband = next(row for row in rows if row.name == "stopband")
     assert results.cell_text(stopband, sampled) == "31.5 (at 27 MS/s)"
