@@ -68,10 +68,10 @@ def test_search_finds_nearest_code(tmp_path, scale, code):
     result = run_search(tmp_path, scale)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    # every ac run measured the right gain, at most six runs for 16 codes
+    # every ac run measured the right gain, at most five runs for 16 codes
     steps = re.findall(r"^trim step \d+ code (\d+) gain (\S+) dB$", result.stdout, re.M)
     print(f"scale {scale}: codes {[int(k) for k, _ in steps]}")
-    assert 2 <= len(steps) <= 6
+    assert 2 <= len(steps) <= 5
     assert len({k for k, _ in steps}) == len(steps)
     for step_code, step_gain in steps:
         assert float(step_gain) == pytest.approx(gain_db(scale, int(step_code)), abs=0.01)
@@ -95,5 +95,12 @@ def test_a_failed_operating_point_stops_the_search(tmp_path):
     clash = "vclash clash 0 1\nvclash2 clash 0 2"
     result = run_search(tmp_path, 1.0, extra=clash)
     assert result.returncode != 0
-    assert "error: trim search ac run failed at code 0" in result.stdout
+    assert "error: trim search ac run failed at code 7" in result.stdout
     assert "trim_code =" not in result.stdout
+
+
+def test_search_near_the_middle_takes_two_steps(tmp_path):
+    result = run_search(tmp_path, 1.00)
+    assert result.returncode == 0, result.stdout + result.stderr
+    codes = re.findall(r"^trim step \d+ code (\d+) gain", result.stdout, re.M)
+    assert codes == ["7", "8"]
