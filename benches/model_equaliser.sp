@@ -37,7 +37,8 @@ voutn outn cm 0
 .options method=gear reltol=1e-4 klu
 
 .control
-
+* the port currents alone, since the printing loop below looks each vector up by name among all saved
+save i(vv1p) i(vv1n) i(vv2p) i(vv2n) i(voutp) i(voutn) i(vinp) i(vinn)
 
 foreach drive v1 v2 out in
   alter v{$drive}p ac = 0.5
