@@ -55,7 +55,7 @@ end
 
 * range change at 2 us and back at 27 us, 2 ns edges
 * code 6 is kept rather than searched, because the settling does not depend on the trim
-* within a few codes and the search would cost six ac runs per corner.
+* within a few codes and every step of a search costs an operating point of the channel.
 alterparam range_bit = $first
 reset
 let start = $supply*$first
