@@ -406,8 +406,8 @@ class Level:
 def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside=True, lead=500,
              quiet=frozenset(), apart=SPACE, clearance=400, loose=frozenset(), spread=SPACE, room=400):
     """The cell from its rows and, for each channel from the bottom, its track levels from the
-    bottom: a net, nets that share a level ("outn outp"), or a pair (one, other) on two adjacent
-    levels that take the span of the farther pins of the two. Levels of quiet nets keep apart
+    bottom: a net, nets that share a level ("outn outp"), or twins (one, other, ...) on adjacent
+    levels that take the span of the farthest pins of them all. Levels of quiet nets keep apart
     from their neighbours and their risers keep clearance from other risers; the pair levels of
     loose nets keep spread from other pair levels and their risers keep room. Lead is the space
     under a channel's first level. With edge False the ports are labelled on the tracks, not on
@@ -563,12 +563,6 @@ def assemble(name, rows, channels, risers, ports, edge=True, space=SPACE, inside
     return cell, labels
 
 
-def labelled(cell, pins, metal=M2):
-    for x, y, net, _ in pins:
-        rectangle(cell, (metal[0], 2), x - 100, y - 100, x + 100, y + 100)
-        cell.shapes(layout.layer(metal[0], 25)).insert(db.Text(net, db.Trans(x, y)))
-
-
 def child(cell, pins, nets):
     return Block(Part(cell, cell.bbox(), pins, "block"), nets)
 # blocks of the schematic; an entry "name:roles" sends those terminals downwards
@@ -582,10 +576,10 @@ SEGMENT = 110e-6
 
 def block_of(device, down="", segment=20e-6, pieces=1, swap=False):
     size, nets = device.size, device.nodes
+    if device.model == "rppd":
+        return Block(resistor(size["w"], size["l"], segment, down), dict(zip("ba" if swap else "ab", nets)))
     if swap:
         nets = [nets[2], nets[1], nets[0]]
-    if device.model == "rppd":
-        return Block(resistor(size["w"], size["l"], segment, down), {"a": nets[0], "b": nets[1]})
     if device.model == "cap_cmim":
         return Block(capacitor(size["w"]), {"top": nets[0], "bottom": nets[1]})
     fingers = round(size.get("ng", 1))
@@ -593,9 +587,10 @@ def block_of(device, down="", segment=20e-6, pieces=1, swap=False):
 
 
 def blocks_of(devices, entries, segment=20e-6):
-    # the input pair comes in two pieces per device; "name/a" and "name/b" are the two halves of
-    # a device whose even finger count leaves one more source strip than drain strips, the
-    # second with drain and source exchanged, so that both nets get the same strips
+    # the input pair comes in two pieces per device; "name/a" and "name/b" are the halves of a
+    # device whose even finger count leaves one more source strip than drain strips, the second
+    # with drain and source exchanged so that both nets get the same strips; of a resistor,
+    # "name/b" is the whole one with its ends exchanged
     found = []
     for entry in entries:
         name, _, down = entry.partition(":")
@@ -604,17 +599,13 @@ def blocks_of(devices, entries, segment=20e-6):
     return found
 
 
-def tie_height(blocks):
-    return max(1000, grid(max(block.part.box.height() for block in blocks) - 1500, 10))
-
-
 def cell_twin(entry):
     """The side-2 twin of a transconductor entry: xka1 to xka2, and the branch piece xrab0a:b
-    to xrab0b:a."""
+    to xrab0b/b:b, whose ends are exchanged so that sa2 leaves at the mirror place of sa1."""
     name, _, down = entry.partition(":")
     if name.endswith("1"):
         return f"{name[:-1]}2:{down}"
-    return f"{name[:-1]}b:{down.translate(str.maketrans('ab', 'ba'))}"
+    return f"{name[:-1]}b/b:{down}"
 
 
 def sense_twin(entry):
@@ -634,7 +625,7 @@ def symmetric(devices, side, twin, centre=(), segment=20e-6, kind=None, down=Fal
         block.mirror = True
     if not kind:
         return left + middle + right
-    height = tie_height(left + middle)
+    height = max(1000, grid(max(block.part.box.height() for block in left + middle) - 1500, 10))
 
     def mirrored(tied, blocks):
         # the ties of the right half at the mirror places of those of the left half
@@ -666,12 +657,12 @@ def resistor_segment(devices, names, width, longest=SEGMENT):
 def transconductor_rows(devices):
     """Halves a and b side by side on each side of the axis, so that the nodes they share stay
     short. The input pair is eight pieces, each device's two mirrored through the axis, so all
-    four devices share one centroid (ABBA for half a, with half b interleaved). The parking
-    devices of half b stand on the axis, side 1 left."""
-    quad = [f"{name}:s" for name in ("xma1", "xmb1", "xma2", "xmb2", "xmb2", "xma2", "xmb1", "xma1")]
+    four devices share one centroid; xma1 meets the end ties and xma2 the tie on the axis. A split
+    switch has its pieces at mirror places, and half b's parking devices stand on the axis."""
+    quad = [f"{name}:s" for name in ("xma1", "xmb1", "xmb2", "xma2", "xma2", "xmb2", "xmb1", "xma1")]
     parking = ["xwb1:dsg", "xxb1:dsg", "xhb1:dsg", "xsb1:dsg", "xinvp:dsg", "xpcb2:dsg", "xsb2:dsg", "xhb2:dsg", "xxb2:dsg", "xwb2:dsg"]
-    switches = ["xsab3/a", "xsab3/b", "xsab2/a", "xsab2/b", "xsab1", "xsab0", "xinvn",
-                "xpcb1", "xsbb0", "xsbb1", "xsbb2/a", "xsbb2/b", "xsbb3/a", "xsbb3/b"]
+    switches = ["xinvn", "xsab1", "xsab0", "xsab3/a", "xsbb3/a", "xsab2/a", "xsbb2/a",
+                "xsbb2/b", "xsab2/b", "xsbb3/b", "xsab3/b", "xsbb0", "xsbb1", "xpcb1"]
     rows = [
         symmetric(devices, ["xga1", "xgb1", "xea1", "xeb1"], cell_twin, centre=switches, kind="nmos"),
         None,
@@ -685,7 +676,7 @@ def transconductor_rows(devices):
     # halves interleaved, in segments that keep the row about as narrow as the widest other row
     branches = [f"xr{half}b{bit}a:b" for bit in range(4) for half in "ab"]
     side = ["xrba1:b", "xrbb1:b", "xrta1:b", "xrtb1:b", *branches]
-    names = [entry.split(":")[0] for entry in side + [cell_twin(entry) for entry in side]] + ["xraf", "xrbf"]
+    names = [entry.split(":")[0] for entry in side] * 2 + ["xraf", "xrbf"]
     segment = resistor_segment(devices, names, max(width_of(blocks) for blocks in rows if blocks))
     rows[1] = symmetric(devices, side, cell_twin, centre=["xraf", "xrbf"], segment=segment)
     return rows
@@ -718,7 +709,7 @@ def transconductor(schematic, k, name):
         ["vss", "vdd", "range", "rangeb", "pcas", "pcasb", "trim0", "trim1", "trim2", "trim3",
          "ea1 ea2", "ga1 ga2", "gb1 gb2", "eb1 eb2", *switched],
         ["vss", "tail", "ncas", "ta1 ta2", "tb1 tb2", "ba1 ba2", "bb1 bb2", "ca1 ca2", "cb1 cb2",
-         ("sa1", "sa2"), ("sb1", "sb2")],
+         ("sa1", "sb1", "sb2", "sa2")],
         ["outn outp", ("fa1", "fa2"), ("inp", "inn"), ("fb1", "fb2")],
         ["cmc", "pcas", "pcasb", "pa1 pa2", "pb1 pb2", "vdd"],
         ["vdd", "vss", "range", "rangeb", "pcasb", "sb1 sb2", "eb1 eb2", "cb1 cb2", "gb1 gb2", "ua1 ua2", "ub1 ub2"],
@@ -730,7 +721,8 @@ def transconductor(schematic, k, name):
     # signal risers keep 5 um from other risers, since they run the height of the cell side by
     # side. The folding and source nodes keep their twin levels 1 um apart and the risers of half
     # b's nodes 2 um from others, so that the cell's own poles stay near the schematic's, which
-    # the phase-lead resistors are sized for.
+    # the phase-lead resistors are sized for. Half b's source levels lie between half a's, since
+    # an outer level of the four takes more substrate capacitance than an inner one.
     signals = {"inp", "inn", "outp", "outn", "cmc"}
     nodes = {"sa1", "sa2", "sb1", "sb2", "fa1", "fa2", "fb1", "fb2", "eb1", "eb2", "cb1", "cb2", "gb1", "gb2", "pcasb", "rangeb"}
     return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet=signals, apart=1000, clearance=5000,
@@ -826,8 +818,10 @@ def equaliser(schematic):
     upper = ("xef", "xel", "xe5", "xe3", "xe2", "xcmo", "xet")
     for name in upper:
         blocks[name].flip = True
+    # xe1 and xe4 apart by more than the extraction's 8 um side halo, as their outer stubs face
+    blocks["space"] = Block(Part(layout.create_cell("space"), db.Box(0, 0, 6000, 0), [], "space"), {})
     rows = [
-        [blocks[name] for name in ("xcmv1", "xr1p", "xr1n", "capacitors", "xr2p", "xr2n", "xe1", "xe4", "xcmv2")],
+        [blocks[name] for name in ("xcmv1", "xr1p", "xr1n", "capacitors", "xr2p", "xr2n", "xe1", "space", "xe4", "xcmv2")],
         [blocks[name] for name in upper],
     ]
     pairs = (("v1p", "v1n"), ("ce2p_top", "ce2n_top"), ("ce1p_top", "ce1n_top"), ("v2p", "v2n"), ("inp", "inn"), ("outp", "outn"))
@@ -841,7 +835,9 @@ def equaliser(schematic):
     # signal tracks 2.5 um apart, and the lowest 1.5 um clear of the lower row's pins
     signals = {net for pair in pairs for net in pair} | {"cmcv1", "cmcv2", "cmco"}
     cell, pins = assemble("equaliser", rows, channels, [], schematic.ports("equaliser"), edge=False, quiet=signals, apart=2500, lead=1500)
-    labelled(cell, pins, M3)
+    for x, y, net, _ in pins:
+        rectangle(cell, (M3[0], 2), x - 100, y - 100, x + 100, y + 100)
+        cell.shapes(layout.layer(M3[0], 25)).insert(db.Text(net, db.Trans(x, y)))
     return cell
 
 
