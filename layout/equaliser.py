@@ -721,8 +721,8 @@ def transconductor(schematic, k, name):
     # signal risers keep 5 um from other risers, since they run the height of the cell side by
     # side. The folding and source nodes keep their twin levels 1 um apart and the risers of half
     # b's nodes 2 um from others, so that the cell's own poles stay near the schematic's, which
-    # the phase-lead resistors are sized for. Half b's source levels lie between half a's, since
-    # an outer level of the four takes more substrate capacitance than an inner one.
+    # the phase-lead resistors are sized for. Half b's source levels lie between half a's: an
+    # outer level of the four takes more substrate capacitance, so no pair has one of each.
     signals = {"inp", "inn", "outp", "outn", "cmc"}
     nodes = {"sa1", "sa2", "sb1", "sb2", "fa1", "fa2", "fb1", "fb2", "eb1", "eb2", "cb1", "cb2", "gb1", "gb2", "pcasb", "rangeb"}
     return assemble(name, rows, channels, risers, schematic.ports("transconductor"), quiet=signals, apart=1000, clearance=5000,
