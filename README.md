@@ -12,7 +12,7 @@ Every transconductance is one degenerated cell (spice/transconductor.spice) scal
 
 The cell's pmos cascodes take their gate (pcas) from a replica of the cascode whose source sits on a supply tap at 0.785 of vdd, above vcm by the output peak and the cascode's saturation voltage, so that every current source and cascode of the cell stays at least 50 mV above saturation with its outputs at vcm ± 0.25 V at the code each corner trims to (doc/failures/cascode-headroom.rst).
 
-The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells, sizes read through dontdroop/design.py's reader) with fixed rows and track lists for each cell. Each cell is the mirror image of itself about its axis, its capacitors are one common-centroid array of 22 units in a ring of dummies, each input pair a common-centroid quad, and the degeneration branches interleaved. `make coupling` prints each differential pair's per-side capacitance to vdd, vss and every bias line from the extraction. Every top-level pair (inp/inn, outp/outn, v1, v2 and both capacitor nets) keeps its two sides within 10% or 1 fF, while 13 of the cells' inner pairs (source and trim-switch nodes) are outside it to vss by up to 2.5 fF, so the command exits with an error. Every channel bench simulates the extraction (capacitance only), and signoff/equaliser.toml holds the equaliser alone to DRC, LVS and its boost at the band edge.
+The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells, sizes read through dontdroop/design.py's reader) with fixed rows and track lists for each cell. Each cell is the mirror image of itself about its axis, its capacitors are one common-centroid array of 22 units in a ring of dummies, each input pair a common-centroid quad, and the degeneration branches interleaved. `make coupling` prints each differential pair's per-side capacitance to vdd, vss and every bias line from the extraction. All 173 pairs, the top-level ones (inp/inn, outp/outn, v1, v2 and both capacitor nets) and those inside the cells, keep their two sides within 10% or 1 fF. Every channel bench simulates the extraction (capacitance only), and signoff/equaliser.toml holds the equaliser alone to DRC, LVS and its boost at the band edge.
 
 ![equaliser layout](doc/layout_equaliser.png) The equaliser follows section 2.3.2 of "Investigation of Monolithic Transconductor-Capacitor Video-Filters" (F. Dudek, PhD thesis, Staffordshire University, 1999).
 
@@ -37,6 +37,6 @@ Three faults are planted by the sign-off, each a patch in tests/faults/ applied 
 | `make results RESULTS_RUN="..."` | doc/results/dontdroop.rst from the last run's spec folder (RESULTS_CONFIG and RESULTS_SPEC pick another) |
 | `make psrr-corners RESULTS_RUN="..."` | the psrr bench's 16 mismatch samples at tt, slow and fast, into doc/results/psrr-corners.rst (not part of CI) |
 | `make crossings` | each block's bench at the corner crossings, recorded in doc/crossings.rst (not part of CI) |
-| `.ci/run` | the Python environment, the tests and `signoff run` on every configuration |
+| `.ci/run` | the Python environment and the layout, then `signoff run` on every configuration side by side, with the tests and `make coupling` beside them; each configuration's output is printed when it ends, in build/ci/NAME.log while it runs |
 
 The project needs the sign-off command `signoff`, ngspice, the IHP SG13G2 PDK under PDK_ROOT, and a Python with KLayout's klayout module (PYTHON_EXE, by default /opt/eda/bin/python3). Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
