@@ -5,8 +5,10 @@
 
 * The bracket [trim_low, trim_high] holds the highest code found below the target and the lowest
 * found at or above it, -1 and 16 while none is. Each step tries the code that the gains found
-* so far point to, since every step costs an operating point of the whole channel: a search from
-* the middle that ends on a neighbour of it takes two, the span's ends four or five.
+* so far point to, since every step costs an operating point of the whole channel. The first
+* jump from the middle uses the nominal 1.15 dB a code, and so does any later one whose measured
+* slope is not positive: the channel's gain barely moves at the carry from code 7 to 8.
+set trim_nominal_db = 1.15
 set trim_low = -1
 set trim_high = 16
 set trim_code = 7
@@ -48,14 +50,26 @@ while $trim_searching = 1
   echo "trim step $trim_step code $trim_code gain $trim_gain dB"
   destroy all
 
-  * equal gains mean the code does not reach the circuit
-  if $trim_step > 0
+  if $trim_step = 0
+    set trim_slope = $trim_nominal_db
+    set trim_bottom_code = $trim_code
+    set trim_bottom_gain = $trim_gain
+    set trim_top_code = $trim_code
+    set trim_top_gain = $trim_gain
+  else
     let trim_slope = ($trim_gain - $trim_gain_last) / ($trim_code - $trim_code_last)
     if trim_slope <= 0
-      echo "error: trim gain does not rise with the code ($trim_gain_last dB at code $trim_code_last, $trim_gain dB at code $trim_code)"
-      quit 1
+      let trim_slope = $trim_nominal_db
     end
     set trim_slope = "$&trim_slope"
+  end
+  if $trim_code < $trim_bottom_code
+    set trim_bottom_code = $trim_code
+    set trim_bottom_gain = $trim_gain
+  end
+  if $trim_code > $trim_top_code
+    set trim_top_code = $trim_code
+    set trim_top_gain = $trim_gain
   end
   set trim_code_last = $trim_code
   set trim_gain_last = $trim_gain
@@ -82,33 +96,30 @@ while $trim_searching = 1
     set trim_searching = 0
   end
   if $trim_searching = 1
-    if $trim_step = 1
-      * the first step has no slope yet, so its neighbour towards the target follows
-      if $trim_low = $trim_code
-        let trim_next = $trim_code + 1
-      else
-        let trim_next = $trim_code - 1
-      end
+    if $trim_low < 0
+      let trim_next = $trim_high - ($trim_gain_high - $trim_target) / $trim_slope
     else
-      if $trim_low < 0
-        let trim_next = $trim_high - ($trim_gain_high - $trim_target) / $trim_slope
+      if $trim_high > 15
+        let trim_next = $trim_low + ($trim_target - $trim_gain_low) / $trim_slope
       else
-        if $trim_high > 15
-          let trim_next = $trim_low + ($trim_target - $trim_gain_low) / $trim_slope
-        else
-          let trim_next = $trim_low + ($trim_target - $trim_gain_low) / ($trim_gain_high - $trim_gain_low) * ($trim_high - $trim_low)
-        end
+        let trim_next = $trim_low + ($trim_target - $trim_gain_low) / ($trim_gain_high - $trim_gain_low) * ($trim_high - $trim_low)
       end
-      let trim_next = floor(trim_next + 0.5)
-      if trim_next < $trim_low + 1
-        let trim_next = $trim_low + 1
-      end
-      if trim_next > $trim_high - 1
-        let trim_next = $trim_high - 1
-      end
+    end
+    let trim_next = floor(trim_next + 0.5)
+    if trim_next < $trim_low + 1
+      let trim_next = $trim_low + 1
+    end
+    if trim_next > $trim_high - 1
+      let trim_next = $trim_high - 1
     end
     set trim_code = "$&trim_next"
   end
+end
+
+* equal gains at the two ends of the codes tried mean the code does not reach the circuit
+if $trim_top_gain <= $trim_bottom_gain
+  echo "error: trim gain does not rise with the code ($trim_bottom_gain dB at code $trim_bottom_code, $trim_top_gain dB at code $trim_top_code)"
+  quit 1
 end
 
 * nearer end of the final bracket

@@ -16,21 +16,26 @@ TIMEOUT_S = 120
 CASES = [(0.70, 15), (0.82, 14), (0.95, 9), (1.00, 7), (1.05, 6), (1.25, 1), (1.40, 0)]
 
 
-def gain_db(scale, code):
+# codes 7 and 8 at one gain, as the channel's at the carry; the search must step past the flat pair
+CARRY_CASES = [(0.95, 10), (0.90, 12), (0.99, 9)]
+
+
+def gain_db(scale, code, carry=0):
     """Gain of the deck's ladder at 1.5 fb relative to fb/10."""
-    natural = scale * (1 + 0.033 * (code - 7))
+    natural = scale * (1 + 0.033 * (code - 7 - carry * (code > 7)))
     h = [1 / np.polyval([1, 5, 6, 1], 1j * ratio / natural) for ratio in (0.1, 1.5)]
     return 20 * np.log10(abs(h[1]) / abs(h[0]))
 
 
-def nearest_code(scale):
-    return min(range(16), key=lambda code: abs(gain_db(scale, code) - TARGET_DB))
+def nearest_code(scale, carry=0):
+    return min(range(16), key=lambda code: abs(gain_db(scale, code, carry) - TARGET_DB))
 
 
-def run_search(folder, scale, trim_power=1, extra=""):
+def run_search(folder, scale, trim_power=1, extra="", carry=0):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = DECK.read_text()
-    for name, value in (("scale", scale), ("trim_power", trim_power), ("trim_target_db", TARGET_DB)):
+    for name, value in (("scale", scale), ("trim_power", trim_power), ("trim_target_db", TARGET_DB),
+                        ("carry", carry)):
         line = re.search(rf"^\.param {name}=\S+$", deck, re.M)
         assert line, f"{DECK.name} sets no {name}"
         deck = deck.replace(line.group(0), f".param {name}={value}")
@@ -104,3 +109,17 @@ def test_search_near_the_middle_takes_two_steps(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     codes = re.findall(r"^trim step \d+ code (\d+) gain", result.stdout, re.M)
     assert codes == ["7", "8"]
+
+
+@pytest.mark.parametrize("scale, code", CARRY_CASES)
+def test_search_steps_past_a_flat_carry(tmp_path, scale, code):
+    assert nearest_code(scale, carry=1) == code
+    assert gain_db(scale, 8, carry=1) == pytest.approx(gain_db(scale, 7, carry=1), abs=1e-9)
+    result = run_search(tmp_path, scale, carry=1)
+    assert result.returncode == 0, result.stdout + result.stderr
+    steps = re.findall(r"^trim step \d+ code (\d+) gain (\S+) dB$", result.stdout, re.M)
+    print(f"scale {scale}, flat carry: codes {[int(k) for k, _ in steps]}")
+    assert len(steps) <= 5
+    for step_code, step_gain in steps:
+        assert float(step_gain) == pytest.approx(gain_db(scale, int(step_code), carry=1), abs=0.01)
+    assert int(field(r"^trim_code = (\d+)$", result.stdout)) == code

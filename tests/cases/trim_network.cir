@@ -1,9 +1,11 @@
 rc ladder whose natural frequency follows the trim code
-* natural frequency fb * scale * g(code)^trim_power with g(code) = 1 + 0.033 (code - 7);
-* trim_power -1 makes the gain fall with the code and 0 makes it flat
+* natural frequency fb * scale * g(code)^trim_power with g(code) = 1 + 0.033 (code - 7 - carry (code > 7));
+* trim_power -1 makes the gain fall with the code and 0 makes it flat, and carry 1 gives codes 7
+* and 8 the same gain
 .param code=7
 .param scale=1
 .param trim_power=1
+.param carry=0
 .param fb_hz=10meg
 .param trim_target_db=-20.2
 .param ladder_ohm=1k
@@ -25,7 +27,7 @@ vinn inn 0 dc 0 ac 0.5 180
 
 * three equal sections per side, output open: h = 1/(p^3 + 5 p^2 + 6 p + 1) with p = s r c
 * each series resistor is a conductance scaled by g(code)^trim_power, so that r c follows the code
-bscale scale 0 v = pow(1 + 0.033*(v(level) - 7), trim_power)
+bscale scale 0 v = pow(1 + 0.033*(v(level) - 7 - carry*(v(level) > 7.5)), trim_power)
 bfirstp inp firstp i = v(inp, firstp)*v(scale)/ladder_ohm
 cfirstp firstp 0 {ladder_farad}
 bsecondp firstp secondp i = v(firstp, secondp)*v(scale)/ladder_ohm
