@@ -26,9 +26,9 @@ rsn sn inn 1k
 reset
 option noopiter=0 itl2=50
 
-* four periods of the low tone, the last two analysed
+* three periods of the low tone, the last one analysed
 let period = 27 * sample_s
-let stop = 4 * period
+let stop = 3 * period
 let settle = 2 * period
 set stop = "$&stop"
 set settle = "$&settle"

@@ -34,11 +34,11 @@ while $level_running = 1
   * an aborted transient keeps the points it reached, so its end time is checked
   let level_stop = 0
   let level_vpp = -1
-  tran 2n 6u 0 2n
+  tran 2n 5u 0 2n
   set level_plot = "$curplot"
   let level_stop = time[length(time) - 1]
-  if level_stop < 5.999e-6
-    echo "error: thd level transient at drive $level_drive V did not reach 6 us"
+  if level_stop < 4.999e-6
+    echo "error: thd level transient at drive $level_drive V did not reach 5 us"
     quit 1
   end
   set level_stop = "$&level_stop"

@@ -52,11 +52,11 @@ def thd_figures(data, f0=1e6, cycles=3):
 
 
 def job_figures(data, fs):
-    # the staircase repeats every 27 samples, the last two repeats are analysed
+    # the staircase repeats every 27 samples, the last repeat is analysed
     time = np.real(rawfile.vector(data, "time"))
     output = np.real(response.differential(data, "v(outp)", "v(outn)"))
-    low = spectrum.tone(time, output, fs / 27, cycles=2)
-    high = spectrum.tone(time, output, 10 * fs / 27, cycles=20)
+    low = spectrum.tone(time, output, fs / 27, cycles=1)
+    high = spectrum.tone(time, output, 10 * fs / 27, cycles=10)
     digital_ratio = 1.0
     return {"gain_db": 20 * math.log10(abs(high) / abs(low) / digital_ratio),
             "low_tone_v": abs(low), "high_tone_v": abs(high)}

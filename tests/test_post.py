@@ -94,3 +94,12 @@ def test_main_fails_on_a_missing_raw_file(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(RawFileError):
         post.main(["response"])
+
+
+def test_job_gain_reads_the_last_repeat_alone():
+    fs = 13.5e6
+    time = uneven_time(3 * 27 / fs, 15000)
+    settled = time >= 2 * 27 / fs
+    low = 0.25 * np.sin(2 * np.pi * fs / 27 * time)
+    high = np.where(settled, 0.25, 0.5) * np.sin(2 * np.pi * 10 * fs / 27 * time)
+    assert post.job_figures(tran_data(time, low + high), fs)["gain_db"] == pytest.approx(0.0, abs=0.02)
