@@ -21,11 +21,6 @@ rsn sn inn 1k
 .control
 .include benches/trim_search.ctl
 
-* the fixture's shorter gmin stepping starts the transient a few nanovolts away, which moves its
-* time steps and the peaks in their fourth digit, so the transient gets the default options.
-reset
-option noopiter=0 itl2=50
-
 * three periods of the low tone, the last one analysed
 let period = 27 * sample_s
 let stop = 3 * period

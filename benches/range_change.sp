@@ -3,10 +3,6 @@ channel settling after a change of the range pin
 .param range_bit={fs_mhz > 20 ? 1 : 0}
 .include benches/channel_fixture.inc
 
-* the fixture's shorter gmin stepping lands on another point within the tolerance, which moves
-* the transient's time points; the settling time is one of them, so this bench keeps the defaults.
-.options noopiter=0 itl2=50
-
 .options klu
 
 * every run changes the range both ways, so fs_mhz only picks the range that the run starts in.
