@@ -127,7 +127,7 @@ The response and thd benches at the other crossings ran on commit eabb958, whose
 - response, flatness / stopband at 13.5 / 27 MS/s: slow_hot 0.3738 / 0.4099 dB and 37.03 / 35.19 dB (code 14); fast_hot_low_supply 0.2962 / 0.3464 dB and 36.66 / 35.00 dB (code 2); fast_cold_low_supply 0.3434 / 0.2872 dB and 37.94 / 31.85 dB (codes 1 / 2); fast_cold 0.2905 / 0.3092 dB and 35.41 / 34.35 dB (code 1); slow_mos_cold 0.3375 / 0.3627 dB and 33.45 / 35.96 dB (codes 8 / 7).
 - thd at 1 Vpp levelled output: slow_hot -52.53 / -57.09 dB (0.998 / 0.999 Vpp, code 14); fast_hot_low_supply -48.63 / -53.67 dB (0.998 / 0.999 Vpp, code 2).
 
-Every trim code lies within 1 to 14. All these runs used the equaliser as drawn before commit a670df9, which redrew it with mirrored cells at about the same wiring per node (doc/failures/equaliser-shielded-routing.rst). The ladder, bias and cells are unchanged, so the block benches hold, but the channel's response and thd benches were not run again at the crossings on the redrawn equaliser. Not run at the crossings: the thd bench at fast_cold, slow_mos_fast_passives and fast_mos_slow_passives, where neither the headroom nor the trim span is at an end, because each thd crossing takes about an hour of one core with its own rows' points.
+Every trim code lies within 1 to 14. All these runs used the equaliser as drawn before commit a670df9, which redrew it with mirrored cells at about the same wiring per node (doc/failures/equaliser-shielded-routing.rst). The ladder, bias and cells are unchanged, so the block benches hold, but the channel's response and thd benches were not run again at the crossings on the redrawn equaliser. Its cells were later balanced inside (doc/failures/equaliser-inner-pairs.rst) and the design solved again on that extraction, which moved every k by 0.2% or less, and no crossing run was repeated on that design. Not run at the crossings: the thd bench at fast_cold, slow_mos_fast_passives and fast_mos_slow_passives, where neither the headroom nor the trim span is at an end, because each thd crossing takes about an hour of one core with its own rows' points.
 
 The cell misses two of its own budgets, while the rows that they serve are met in CI.
 

@@ -50,7 +50,7 @@ The plan was reviewed before design work against the specification alone, by wor
    * - R8
      - A 16-code scan in every run implied about 2,800 channel AC runs in CI.
      - minor
-     - Bisection trim (six AC runs), time budgets for OP plus AC, the THD transient and CI.
+     - A trim search from the middle code that steps to the code the measured gains point to (two AC runs at tt, three to five at slow and fast, where a bisection took six), time budgets for OP plus AC, the THD transient and CI.
      - timings in doc/timing.rst
    * - R9
      - Start-up was held only in one range and the range change had no bench.
@@ -135,5 +135,5 @@ The plan was reviewed before design work against the specification alone, by wor
    * - D6
      - CI took 40 min 25 s against its 30 min aim, mostly in the job bench at 13.5 MS/s and the gmin stepping of every operating point of the extracted channel.
      - costs time
-     - The channel's operating points skip the direct Newton attempt and take shorter gmin steps, and the trim search sets the code by ``alter`` without parsing the channel again. Starting an operating point from the last was tried and does not work in ngspice, and the transients were not shortened, because the job bench's peaks still settle in its analysed window. The clean-clone CI run of commit a670df9 took 40 min 7 s, against 89 min 54 s before the cuts, and is still over its 30 min aim.
+     - The channel's operating points skip the direct Newton attempt and take shorter gmin steps, and the trim search sets the code by ``alter`` without parsing the channel again. The search starts at code 7 and steps to the code that the measured gains point to, two AC runs at tt and three or four at slow and fast against six. The model's four-port runs save only their port currents, the job transient ends after three periods of its low tone and analyses the last, the thd transient settles for two cycles, and CI runs the two configurations, the tests and the coupling check side by side. Starting an operating point from the last was tried and does not work in ngspice. The clean-clone CI run of commit db5e686 took 28 min 20 s, against 40 min 7 s for a670df9 and 89 min 54 s before the first cuts.
      - doc/timing.rst records the bench times and each clean-clone CI run
