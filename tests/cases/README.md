@@ -9,7 +9,7 @@ The raw files here were made once by ngspice-45 from the two decks beside them, 
 
 Both RC sections have a corner of 1 MHz (1 kΩ, 159.155 pF). The negative side of rc.cir is driven with the opposite sign.
 
-trim_network.cir is a deck for tests/test_trim_search.py, which overrides its scale, trim_power and trim_target_db: three equal RC sections per side whose natural frequency is fb · scale · g(code)^trim_power, with benches/trim_search.ctl included in its .control block as the channel benches include it.
+trim_network.cir is a deck for tests/test_trim_search.py, which overrides its scale, trim_power, carry and trim_target_db: three equal RC sections per side whose natural frequency is fb · scale · g(code)^trim_power, where carry 1 gives codes 7 and 8 the same g, with benches/trim_search.ctl included in its .control block as the channel benches include it.
 
 cell_scaling.log is written for tests/test_design.py in the form of the cell_scaling bench's log: k of 0.5, 1 and 2 at 10 and 20 MHz in both ranges, where k = 0.5 leads (h = 1.02 + 0.10j at 10 MHz) and has 2% more G per unit k, and k = 1 and 2 lag.
 
