@@ -59,7 +59,7 @@ results:
 	$(PYTHON) -m dontdroop.results $(RESULTS_CONFIG) $(RESULTS_SPEC) --run "$(RESULTS_RUN)" \
 		--title "$(RESULTS_TITLE)" --out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
 
-# psrr over the row's 16 mismatch samples at every corner, outside CI (doc/psrr.rst)
+# psrr over the row's 16 mismatch samples at every corner, outside CI (doc/results/psrr-corners.rst)
 PSRR_RUN = build/psrr-corners
 
 psrr-corners:
