@@ -100,8 +100,8 @@ The plan was reviewed before design work against the specification alone, by wor
    * - F5
      - The noise bench swept 20 points a decade from 1 kHz and stopped on the last point below fb (0.91 fb), where the density rises fastest. It read 241.6 uV, while up to fb the noise is 261.4 uV at 13.5 MS/s, slow corner, 85 C.
      - serious
-     - The noise and psrr benches place their sweeps so that the last point falls on fb, and stop if it does not. The noise row is unmet, and three attempts on the cell at equal power did not close it (doc/failures/noise-band-edge.rst).
-     - the noise row at slow, 85 C (listed in signoff/pending); the model's noise_uv figure, which integrates to fb, at every corner
+     - The noise and psrr benches place their sweeps so that the last point falls on fb, and stop if it does not. The noise row was then unmet, and three attempts on the cell at equal power did not close it (doc/failures/noise-band-edge.rst). The node levels of the design solve met it later (doc/noise-node-levels.rst): 245.66 / 242.31 uV in the clean-clone run of db5e686.
+     - the noise row at slow, 85 C; the model's noise_uv figure, which integrates to fb, at every corner
    * - M1
      - The model built the drawn equaliser from the schematic cell and the extraction's wiring per net. Its band-edge gain read 0.23 dB below the transistors' at fast, 13.5 MS/s, because the drawn cells' excess phase differs from the schematic's.
      - serious
