@@ -18,6 +18,7 @@ CASES = [(0.70, 15), (0.82, 14), (0.95, 9), (1.00, 7), (1.05, 6), (1.25, 1), (1.
 
 # codes 7 and 8 at one gain, as the channel's at the carry; the search must step past the flat pair
 CARRY_CASES = [(0.95, 10), (0.90, 12), (0.99, 9)]
+ALL_CASES = [(scale, code, 0) for scale, code in CASES] + [(scale, code, 1) for scale, code in CARRY_CASES]
 
 
 def gain_db(scale, code, carry=0):
@@ -61,25 +62,26 @@ def field(pattern, text):
 
 def test_cases_cover_the_range():
     # ties at least 0.1 dB away, so the search must hit the nearest code exactly
-    for scale, code in CASES:
-        errors = sorted(abs(gain_db(scale, k) - TARGET_DB) for k in range(16))
-        assert nearest_code(scale) == code
+    for scale, code, carry in ALL_CASES:
+        errors = sorted(abs(gain_db(scale, k, carry) - TARGET_DB) for k in range(16))
+        assert nearest_code(scale, carry) == code
         assert errors[1] - errors[0] > 0.1
     assert gain_db(0.70, 15) < TARGET_DB < gain_db(1.40, 0)
+    assert gain_db(0.95, 8, carry=1) == pytest.approx(gain_db(0.95, 7, carry=1), abs=1e-9)
 
 
-@pytest.mark.parametrize("scale, code", CASES)
-def test_search_finds_nearest_code(tmp_path, scale, code):
-    result = run_search(tmp_path, scale)
+@pytest.mark.parametrize("scale, code, carry", ALL_CASES)
+def test_search_finds_nearest_code(tmp_path, scale, code, carry):
+    result = run_search(tmp_path, scale, carry=carry)
     assert result.returncode == 0, result.stdout + result.stderr
 
     # every ac run measured the right gain, at most five runs for 16 codes
     steps = re.findall(r"^trim step \d+ code (\d+) gain (\S+) dB$", result.stdout, re.M)
-    print(f"scale {scale}: codes {[int(k) for k, _ in steps]}")
+    print(f"scale {scale}, carry {carry}: codes {[int(k) for k, _ in steps]}")
     assert 2 <= len(steps) <= 5
     assert len({k for k, _ in steps}) == len(steps)
     for step_code, step_gain in steps:
-        assert float(step_gain) == pytest.approx(gain_db(scale, int(step_code)), abs=0.01)
+        assert float(step_gain) == pytest.approx(gain_db(scale, int(step_code), carry), abs=0.01)
 
     chosen = int(field(r"^trim_code = (\d+)$", result.stdout))
     assert chosen == code
@@ -110,16 +112,3 @@ def test_search_near_the_middle_takes_two_steps(tmp_path):
     codes = re.findall(r"^trim step \d+ code (\d+) gain", result.stdout, re.M)
     assert codes == ["7", "8"]
 
-
-@pytest.mark.parametrize("scale, code", CARRY_CASES)
-def test_search_steps_past_a_flat_carry(tmp_path, scale, code):
-    assert nearest_code(scale, carry=1) == code
-    assert gain_db(scale, 8, carry=1) == pytest.approx(gain_db(scale, 7, carry=1), abs=1e-9)
-    result = run_search(tmp_path, scale, carry=1)
-    assert result.returncode == 0, result.stdout + result.stderr
-    steps = re.findall(r"^trim step \d+ code (\d+) gain (\S+) dB$", result.stdout, re.M)
-    print(f"scale {scale}, flat carry: codes {[int(k) for k, _ in steps]}")
-    assert len(steps) <= 5
-    for step_code, step_gain in steps:
-        assert float(step_gain) == pytest.approx(gain_db(scale, int(step_code), carry=1), abs=0.01)
-    assert int(field(r"^trim_code = (\d+)$", result.stdout)) == code
