@@ -6,7 +6,7 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
 Whole CI run
 ------------
 
-``.ci/run`` of commit db5e686 in a clean clone with an empty HOME took 28 min 20 s on 8 cores, with 12,688 s of user CPU time (``/usr/bin/time`` in the run's log), and nothing else ran on the machine. ``signoff run signoff/dontdroop.toml`` ended SIGNOFF PASS and ``signoff run signoff/equaliser.toml`` SIGNOFF OPEN, as before. A second run, of commit 975cbd5, which differs from db5e686 only in docs, one Makefile comment and signoff/pending, took 26 min 8 s with 11,750 s of user CPU and printed the same figures, so the time of one run varies by a few percent with the same work. The two configurations run side by side, with the tests and ``make coupling`` beside them. The Python environment and the layout took 15 s, the channel's benches started 29 s after the run, and the equaliser's configuration ended after 3 min 33 s. The channel's configuration ended after 28 min 5 s. The runs' times add up to 12,650 s, so a run had nearly all of a core, and every core was busy until the last few minutes, when fewer runs than cores were left.
+``.ci/run`` of commit db5e686 in a clean clone with an empty HOME took 28 min 20 s on 8 cores, with 12,688 s of user CPU time (``/usr/bin/time`` in the run's log), and nothing else ran on the machine. ``signoff run signoff/dontdroop.toml`` ended SIGNOFF PASS and ``signoff run signoff/equaliser.toml`` SIGNOFF OPEN, as before. A second run, of commit 975cbd5, which differs from db5e686 only in docs, one Makefile comment and signoff/pending, took 26 min 8 s with 11,750 s of user CPU and printed the same figures, and a third, of commit 0b41309, took 25 min 25 s with 11,303 s and printed them again, so the time of one run varies by about 10% with the same work. The two configurations run side by side, with the tests and ``make coupling`` beside them. The Python environment and the layout took 15 s, the channel's benches started 29 s after the run, and the equaliser's configuration ended after 3 min 33 s. The channel's configuration ended after 28 min 5 s. The runs' times add up to 12,650 s, so a run had nearly all of a core, and every core was busy until the last few minutes, when fewer runs than cores were left.
 
 .. list-table::
    :header-rows: 1
@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - 0b41309
+     - 25 min 25 s
+     - 11,303 s
+     - docs and the trim search's tests merged into one parametrised test, against 975cbd5; the same values.csv and table.md
    * - 975cbd5
      - 26 min 8 s
      - 11,750 s
