@@ -1,34 +1,35 @@
 .subckt bias trim0 trim1 trim2 trim3 range tail pcas ncas bias vcm vdd vss
 
-* core resistor: one side of the k = 1 cell's degeneration string, so gm*Rs/2 of every cell holds
-* over the trim range; the segments sit at the vss end, where the switches' sources are near 0 V
-* and 0.75 of the cell's switch width gives the same on-resistance
-.param rdeg=12.4k rsheet=260 rcontact=35e-6 wd=2u
-.param rstep='(1/0.772 - 1/1.276)/15*rdeg/2' xsw=0.1
-.param rfix='rdeg/1.276/2 - 15*rstep*xsw'
-.param lfix='(rfix - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg0='(rstep*(1+xsw) - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg1='(2*rstep*(1+xsw) - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg2='(4*rstep*(1+xsw) - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg3='(8*rstep*(1+xsw) - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param wsw0='0.75*90u'
+* core resistor: the degeneration network at twice its conductance (widths doubled), so
+* gm*Rs/2 of every cell holds over the trim range
+.param rdeg=12.4k rsheet=260
+.param wbf=4u lbf='rdeg/0.76/rsheet*(2u+6n)'
+.param wbb=1u
+.param lbb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)'
+.param lbb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)'
+.param lbb4='rdeg/(0.033*4)/2/rsheet*(0.5u+6n)'
+.param lbb8='rdeg/(0.033*8)/2/rsheet*(0.5u+6n)'
 
 * unit sink as in the transconductor: 15 uA, nmos 4u/2u over 10 kohm and an on switch
 .param lunit='10k/rsheet*(1u+6n)'
 
-* constant-gm core, 15 uA at nominal, between codes 8 and 9
+* constant-gm core, 15 uA at nominal, between codes 7 and 8
 .param wcore=8u
 xn1 n1 n1 vss vss sg13_hv_nmos w={wcore} l=1u ng=2
 xn2 p1 n1 r1 vss sg13_hv_nmos w={4*wcore} l=1u ng=8
-xrf r1 m3 vss rppd w={wd} l={lfix} b=0
-xd3 m3 m2 vss rppd w={wd} l={lseg3} b=0
-xt3 m3 trim3 m2 vss sg13_hv_nmos w={wsw0/8} l=0.5u ng=1
-xd2 m2 m1 vss rppd w={wd} l={lseg2} b=0
-xt2 m2 trim2 m1 vss sg13_hv_nmos w={wsw0/4} l=0.5u ng=2
-xd1 m1 m0 vss rppd w={wd} l={lseg1} b=0
-xt1 m1 trim1 m0 vss sg13_hv_nmos w={wsw0/2} l=0.5u ng=4
-xd0 m0 vss vss rppd w={wd} l={lseg0} b=0
-xt0 m0 trim0 vss vss sg13_hv_nmos w={wsw0} l=0.5u ng=8
+xrf r1 vss vss rppd w={wbf} l={lbf} b=0
+xrb0a r1 m0a vss rppd w={wbb} l={lbb1} b=0
+xsb0 m0a trim0 m0b vss sg13_hv_nmos w=4u l=0.5u ng=1
+xrb0b m0b vss vss rppd w={wbb} l={lbb1} b=0
+xrb1a r1 m1a vss rppd w={wbb} l={lbb2} b=0
+xsb1 m1a trim1 m1b vss sg13_hv_nmos w=8u l=0.5u ng=1
+xrb1b m1b vss vss rppd w={wbb} l={lbb2} b=0
+xrb2a r1 m2a vss rppd w={wbb} l={lbb4} b=0
+xsb2 m2a trim2 m2b vss sg13_hv_nmos w=16u l=0.5u ng=2
+xrb2b m2b vss vss rppd w={wbb} l={lbb4} b=0
+xrb3a r1 m3a vss rppd w={wbb} l={lbb8} b=0
+xsb3 m3a trim3 m3b vss sg13_hv_nmos w=32u l=0.5u ng=4
+xrb3b m3b vss vss rppd w={wbb} l={lbb8} b=0
 xp1 p1 p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
 xp2 n1 p1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2
 

@@ -4,27 +4,18 @@
 * pair: moderate inversion, about 45 uA and 350 uS per device at k = 1
 .param wpair=32u lpair=1u
 
-* degeneration: a string between the sources, a fixed part at each end and four segments each
-* side, shorted by the trim switches; the segments lie nearest the string's centre, where the
-* signal is least, so the switches see little swing and the string's capacitance hardly moves
-* with the code. The code steps the resistance in equal parts, G from 0.772 to 1.276 of 1/rdeg,
-* with the nominal between codes 8 and 9. Every part is short, so no long branch hangs on the sources.
-.param rdeg=12.4k rsheet=260 rcontact=35e-6
-.param sk='max(k,1)'
-.param wd='2u*sk'
-
-* per side at k = 1: a code step of rstep, a segment of rstep*(1 + xsw) with its switch at
-* xsw of it, so a shorted segment leaves rstep*xsw
-.param rstep='(1/0.772 - 1/1.276)/15*rdeg/2' xsw=0.1
-.param rfix='rdeg/1.276/2 - 15*rstep*xsw'
-.param lfix='(rfix/k - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg0='(rstep*(1+xsw)/k - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg1='(2*rstep*(1+xsw)/k - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg2='(4*rstep*(1+xsw)/k - 2*rcontact/wd)/rsheet*(wd+6n)'
-.param lseg3='(8*rstep*(1+xsw)/k - 2*rcontact/wd)/rsheet*(wd+6n)'
-
-* switches: 10u/0.5u gives 211 ohm with its source at 0.85 V, so bit 0 needs 90u at k = 1
-.param wsw0='90u*k'
+* degeneration at nominal, between codes 7 and 8: 14.3 kohm between sources, gm*Rs/2 = 2.5
+* fixed part 0.76 of the nominal conductance, branches 0.033 per step; each branch is
+* split around its switch, so the switch sits at the source common mode
+.param rdeg=12.4k rsheet=260
+.param sk='max(k,1)' lk='max(1/k,1)'
+.param wdf='2u*sk' ldf='rdeg/0.76/rsheet*(2u+6n)*lk'
+.param wdb='0.5u*sk'
+.param ldb1='rdeg/(0.033*1)/2/rsheet*(0.5u+6n)*lk'
+.param ldb2='rdeg/(0.033*2)/2/rsheet*(0.5u+6n)*lk'
+.param ldb4='rdeg/(0.033*4)/2/rsheet*(0.5u+6n)*lk'
+.param ldb8='rdeg/(0.033*8)/2/rsheet*(0.5u+6n)*lk'
+.param wsw=2u
 
 * unit sink: 15 uA, nmos 4u/2u over 10 kohm (0.15 V)
 * tail 2.4 units: 1.33 of the peak signal current at fast process, -20 C and code 3
@@ -53,25 +44,20 @@ xinvn rangeb range vss vss sg13_hv_nmos w=0.5u l=0.5u
 xma1 fa1 inp sa1 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
 xma2 fa2 inn sa2 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
 
-* degeneration string, fixed parts outside and segments inside
-xraf1 sa1 ma31 vss rppd w={wd} l={lfix} b=0
-xda31 ma31 ma21 vss rppd w={wd} l={lseg3} b=0
-xna31 ma31 trim3 ma21 vss sg13_hv_nmos w={wsw0/8} l=0.5u ng=1
-xda21 ma21 ma11 vss rppd w={wd} l={lseg2} b=0
-xna21 ma21 trim2 ma11 vss sg13_hv_nmos w={wsw0/4} l=0.5u ng=2
-xda11 ma11 ma01 vss rppd w={wd} l={lseg1} b=0
-xna11 ma11 trim1 ma01 vss sg13_hv_nmos w={wsw0/2} l=0.5u ng=4
-xda01 ma01 za vss rppd w={wd} l={lseg0} b=0
-xna01 ma01 trim0 za vss sg13_hv_nmos w={wsw0/1} l=0.5u ng=8
-xraf2 sa2 ma32 vss rppd w={wd} l={lfix} b=0
-xda32 ma32 ma22 vss rppd w={wd} l={lseg3} b=0
-xna32 ma32 trim3 ma22 vss sg13_hv_nmos w={wsw0/8} l=0.5u ng=1
-xda22 ma22 ma12 vss rppd w={wd} l={lseg2} b=0
-xna22 ma22 trim2 ma12 vss sg13_hv_nmos w={wsw0/4} l=0.5u ng=2
-xda12 ma12 ma02 vss rppd w={wd} l={lseg1} b=0
-xna12 ma12 trim1 ma02 vss sg13_hv_nmos w={wsw0/2} l=0.5u ng=4
-xda02 ma02 za vss rppd w={wd} l={lseg0} b=0
-xna02 ma02 trim0 za vss sg13_hv_nmos w={wsw0/1} l=0.5u ng=8
+* degeneration, fixed part and binary branches
+xraf sa1 sa2 vss rppd w={wdf} l={ldf} b=0
+xrab0a sa1 ma0a vss rppd w={wdb} l={ldb1} b=0
+xsab0 ma0a trim0 ma0b vss sg13_hv_nmos w={wsw*1*k} l=0.5u ng=1
+xrab0b ma0b sa2 vss rppd w={wdb} l={ldb1} b=0
+xrab1a sa1 ma1a vss rppd w={wdb} l={ldb2} b=0
+xsab1 ma1a trim1 ma1b vss sg13_hv_nmos w={wsw*2*k} l=0.5u ng=1
+xrab1b ma1b sa2 vss rppd w={wdb} l={ldb2} b=0
+xrab2a sa1 ma2a vss rppd w={wdb} l={ldb4} b=0
+xsab2 ma2a trim2 ma2b vss sg13_hv_nmos w={wsw*4*k} l=0.5u ng=2
+xrab2b ma2b sa2 vss rppd w={wdb} l={ldb4} b=0
+xrab3a sa1 ma3a vss rppd w={wdb} l={ldb8} b=0
+xsab3 ma3a trim3 ma3b vss sg13_hv_nmos w={wsw*8*k} l=0.5u ng=4
+xrab3b ma3b sa2 vss rppd w={wdb} l={ldb8} b=0
 
 * tail sinks
 xta1 sa1 tail ta1 vss sg13_hv_nmos w={ntail*wsink*k} l={lsink} ng=2
@@ -105,25 +91,20 @@ xka2 outp pcas fa2 vdd sg13_hv_pmos w={wpcas*k} l={lpcas} ng=8
 xmb1 fb1 inp sb1 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
 xmb2 fb2 inn sb2 vss sg13_hv_nmos w={wpair*k} l={lpair} ng=4
 
-* degeneration string, fixed parts outside and segments inside
-xrbf1 sb1 mb31 vss rppd w={wd} l={lfix} b=0
-xdb31 mb31 mb21 vss rppd w={wd} l={lseg3} b=0
-xnb31 mb31 trim3 mb21 vss sg13_hv_nmos w={wsw0/8} l=0.5u ng=1
-xdb21 mb21 mb11 vss rppd w={wd} l={lseg2} b=0
-xnb21 mb21 trim2 mb11 vss sg13_hv_nmos w={wsw0/4} l=0.5u ng=2
-xdb11 mb11 mb01 vss rppd w={wd} l={lseg1} b=0
-xnb11 mb11 trim1 mb01 vss sg13_hv_nmos w={wsw0/2} l=0.5u ng=4
-xdb01 mb01 zb vss rppd w={wd} l={lseg0} b=0
-xnb01 mb01 trim0 zb vss sg13_hv_nmos w={wsw0/1} l=0.5u ng=8
-xrbf2 sb2 mb32 vss rppd w={wd} l={lfix} b=0
-xdb32 mb32 mb22 vss rppd w={wd} l={lseg3} b=0
-xnb32 mb32 trim3 mb22 vss sg13_hv_nmos w={wsw0/8} l=0.5u ng=1
-xdb22 mb22 mb12 vss rppd w={wd} l={lseg2} b=0
-xnb22 mb22 trim2 mb12 vss sg13_hv_nmos w={wsw0/4} l=0.5u ng=2
-xdb12 mb12 mb02 vss rppd w={wd} l={lseg1} b=0
-xnb12 mb12 trim1 mb02 vss sg13_hv_nmos w={wsw0/2} l=0.5u ng=4
-xdb02 mb02 zb vss rppd w={wd} l={lseg0} b=0
-xnb02 mb02 trim0 zb vss sg13_hv_nmos w={wsw0/1} l=0.5u ng=8
+* degeneration, fixed part and binary branches
+xrbf sb1 sb2 vss rppd w={wdf} l={ldf} b=0
+xrbb0a sb1 mb0a vss rppd w={wdb} l={ldb1} b=0
+xsbb0 mb0a trim0 mb0b vss sg13_hv_nmos w={wsw*1*k} l=0.5u ng=1
+xrbb0b mb0b sb2 vss rppd w={wdb} l={ldb1} b=0
+xrbb1a sb1 mb1a vss rppd w={wdb} l={ldb2} b=0
+xsbb1 mb1a trim1 mb1b vss sg13_hv_nmos w={wsw*2*k} l=0.5u ng=1
+xrbb1b mb1b sb2 vss rppd w={wdb} l={ldb2} b=0
+xrbb2a sb1 mb2a vss rppd w={wdb} l={ldb4} b=0
+xsbb2 mb2a trim2 mb2b vss sg13_hv_nmos w={wsw*4*k} l=0.5u ng=2
+xrbb2b mb2b sb2 vss rppd w={wdb} l={ldb4} b=0
+xrbb3a sb1 mb3a vss rppd w={wdb} l={ldb8} b=0
+xsbb3 mb3a trim3 mb3b vss sg13_hv_nmos w={wsw*8*k} l=0.5u ng=4
+xrbb3b mb3b sb2 vss rppd w={wdb} l={ldb8} b=0
 
 * tail sinks
 xtb1 sb1 tail tb1 vss sg13_hv_nmos w={ntail*wsink*k} l={lsink} ng=2
