@@ -137,3 +137,8 @@ The plan was reviewed before design work against the specification alone, by wor
      - costs time
      - The channel's operating points skip the direct Newton attempt and take shorter gmin steps, and the trim search sets the code by ``alter`` without parsing the channel again. The search starts at code 7 and steps to the code that the measured gains point to, two AC runs at tt and three or four at slow and fast against six. The model's four-port runs save only their port currents, the job transient ends after three periods of its low tone and analyses the last, the thd transient settles for two cycles, and CI runs the two configurations, the tests and the coupling check side by side. Starting an operating point from the last was tried and does not work in ngspice. The clean-clone CI run of commit db5e686 took 28 min 20 s, against 40 min 7 s for a670df9 and 89 min 54 s before the first cuts.
      - doc/timing.rst records the bench times and each clean-clone CI run
+   * - E1
+     - The trim changes the cells' high-frequency response by bit pattern, not by code. An off branch leaves its two rppd halves hanging on the source nodes, so at k = 0.32 G(20 MHz)/G(0) jumps 5.6% from code 7 to code 8, the channel's trim criterion hardly moves there, and the equaliser's boost spreads about 0.4 dB over the corners.
+     - serious
+     - A string of segments shorted by the trim switches, with the same capacitance at every code (doc/trim-string.rst). Built and measured on one cell on branch even-trim; not yet merged, because the equaliser's layout, the design solve and the channel benches are still to be run on it.
+     - Not yet run: the cell's G(fb)/G(0) over all 16 codes at the smallest k and k = 1, the channel's trim criterion over all 16 codes, and the boost row at every corner. A scratch deck measured the cell (doc/trim-string.rst).

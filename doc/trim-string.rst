@@ -1,0 +1,36 @@
+Trim string for an even high-frequency response
+===============================================
+
+The trim network of every cell on main is the fixed rppd between the pair's sources with four binary branches, each two rppd halves around a middle switch. A branch that is off leaves both halves hanging on the source nodes, so the capacitance that bypasses the degeneration depends on the bit pattern, and at small k the branches are long enough for it to matter in the band (doc/failures/equaliser-boost-corners.rst, finding E1 of the design review). A replacement network is built and measured on branch ``even-trim`` (commit eab27da), and its layout is being drawn on branch ``layout-string``. Neither is merged, because the equaliser's layout, the design solve and the channel benches have not yet been run on it.
+
+Circuit
+-------
+
+Each half of the cell carries a string between its sources: a fixed rppd at each end and, towards the centre, four segments a side, each shorted by an nmos switch on its trim bit. The code steps the string's resistance in equal parts, so G runs from 0.772 to 1.276 of 1/rdeg with the nominal between codes 8 and 9. Every segment is a few micrometres of rppd, and the string carries the same capacitance at every code. The segments lie at the string's centre, where the differential signal is least, so the switches see little swing. Each switch is sized at a tenth of its segment's resistance (bit 0 is 90 µm by 0.5 µm at k = 1), so a shorted segment leaves a tenth of its step and every step shrinks alike when the switches' resistance moves with process and temperature. The bias core carries one side of the k = 1 string, its segments at the vss end and its switches at 0.75 of the cell's width, because their sources sit near 0 V there.
+
+Because the steps are equal in resistance, the steps of G grow from 2.6% at code 0 to 4.2% at code 15, the mirror image of the present network's 4.2% to 2.6%.
+
+Measured
+--------
+
+One cell with its own bias block as in benches/cell_fixture.inc, tt, range 1, |G(11 MHz)/G(1.1 MHz)| and its phase over all 16 codes (a scratch deck on the cells.spice of ``signoff sim signoff/dontdroop.toml cell_scaling --corner tt``, schematic, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - binary branches (main)
+     - string (eab27da)
+   * - 0.2078
+     - 1.061 to 1.279, 13.2 to 22.0 degrees, 5.4% largest step between codes
+     - 1.0003 to 1.0021, -0.8 to +0.1 degrees, 0.02%
+   * - 0.32
+     - 1.011 to 1.096, 4.5 to 10.8 degrees, 3.8%
+     - 0.9999 to 1.0002, -1.8 to -1.6 degrees, 0.01%
+   * - 1
+     - 1.000 to 1.003, -1.7 to -1.0 degrees, 0.2%
+     - 0.9997 to 0.9999, -3.1 to -2.2 degrees, 0.01%
+
+The cell benches on eab27da at tt (``signoff sim signoff/dontdroop.toml BENCH --corner tt``, schematic) read, against main: trim_step_min / max 2.60 / 4.20% (2.62 / 4.21%), noise factor 4.53 / 4.44 in the two ranges (4.50 / 4.40), HD3 at 0.5 V peak -44.56 dB (-44.55 dB), the smallest headroom margin 192.6 mV (191.7 mV), and the core current 11.0 µA at code 0 and 22.95 µA at code 15. The cell's parasitic pole as the transconductor bench reads it falls from 376 to 244 MHz and the cell_scaling phase at 10 MHz of k = 0.2 goes from +17.4 to -0.2 degrees, because the lead that the long branches gave is gone. The design solve absorbs both.
+
+Still to do before the string replaces the branches: the equaliser drawn with the new cell (DRC, LVS and the coupling check), the design solve on it, the channel benches and the boost row at every corner, the crossings, and the tests/faults/trim_branch_unswitched.patch of eab27da, which shorts the bit-3 segments of half a at every code.
