@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - a98dfb0
+     - 23 min 7 s
+     - not taken
+     - docs and the locked limits' corners carrying vddd, against 0b41309; the same values.csv and table.md. Wall time from the start and end of ``.ci/run``, not ``/usr/bin/time``, and a KLayout and Magic job on two cores ran beside it for its first 15 minutes
    * - 0b41309
      - 25 min 25 s
      - 11,303 s

@@ -1,7 +1,7 @@
 Trim string for an even high-frequency response
 ===============================================
 
-The trim network of every cell on main is the fixed rppd between the pair's sources with four binary branches, each two rppd halves around a middle switch. A branch that is off leaves both halves hanging on the source nodes, so the capacitance that bypasses the degeneration depends on the bit pattern, and at small k the branches are long enough for it to matter in the band (doc/failures/equaliser-boost-corners.rst, finding E1 of the design review). A replacement network is built and measured on branch ``even-trim`` (commit eab27da), and its layout is being drawn on branch ``layout-string``. Neither is merged, because the equaliser's layout, the design solve and the channel benches have not yet been run on it.
+The trim network of every cell on main is the fixed rppd between the pair's sources with four binary branches, each two rppd halves around a middle switch. A branch that is off leaves both halves hanging on the source nodes, so the capacitance that bypasses the degeneration depends on the bit pattern, and at small k the branches are long enough for it to matter in the band (doc/failures/equaliser-boost-corners.rst, finding E1 of the design review). A replacement network is built and measured on branch ``even-trim`` (commit eab27da), and the equaliser is drawn with it on branch ``layout-string`` (commit d644675). Neither is merged, because the design solve and the channel benches have not yet been run on it.
 
 Circuit
 -------
@@ -33,4 +33,9 @@ One cell with its own bias block as in benches/cell_fixture.inc, tt, range 1, |G
 
 The cell benches on eab27da at tt (``signoff sim signoff/dontdroop.toml BENCH --corner tt``, schematic) read, against main: trim_step_min / max 2.60 / 4.20% (2.62 / 4.21%), noise factor 4.53 / 4.44 in the two ranges (4.50 / 4.40), HD3 at 0.5 V peak -44.56 dB (-44.55 dB), the smallest headroom margin 192.6 mV (191.7 mV), and the core current 11.0 µA at code 0 and 22.95 µA at code 15. The cell's parasitic pole as the transconductor bench reads it falls from 376 to 244 MHz and the cell_scaling phase at 10 MHz of k = 0.2 goes from +17.4 to -0.2 degrees, because the lead that the long branches gave is gone. The design solve absorbs both.
 
-Still to do before the string replaces the branches: the equaliser drawn with the new cell (DRC, LVS and the coupling check), the design solve on it, the channel benches and the boost row at every corner, the crossings, and the tests/faults/trim_branch_unswitched.patch of eab27da, which shorts the bit-3 segments of half a at every code.
+Layout
+------
+
+layout/equaliser.py on commit d644675 draws each string with its bit-0 segments beside the cell's axis, halves a and b interleaved, and each pair of string nodes on one track level as mirror images, with the centre nodes za and zb crossing the axis. ``signoff run signoff/equaliser.toml --only drc,lvs,pex`` found no DRC violation and an LVS match of 878 devices and 16 ports, and ``make coupling`` held all 173 pairs within the bound, the worst again outp/outn to vdd at 10.31 / 11.25 fF. The equaliser is 874.5 by 361.7 µm against 933.6 by 429.3 µm, and the script is 860 lines against 872. The signal nodes' wiring moved by at most 1.3 fF (v1p 61.8 to 60.5 fF, outp 229.4 to 226.1 fF). The boost bench was not run on it.
+
+Still to do before the string replaces the branches: the design solve on the new cell and its extraction, the channel benches and the boost row at every corner, the crossings, and a run of the planted fault tests/faults/trim_branch_unswitched.patch, which on eab27da shorts the bit-3 segments of half a at every code.
