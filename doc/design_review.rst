@@ -140,5 +140,5 @@ The plan was reviewed before design work against the specification alone, by wor
    * - E1
      - The trim changes the cells' high-frequency response by bit pattern, not by code. An off branch leaves its two rppd halves hanging on the source nodes, so at k = 0.32 G(20 MHz)/G(0) jumps 5.6% from code 7 to code 8, the channel's trim criterion hardly moves there, and the equaliser's boost spreads about 0.4 dB over the corners.
      - serious
-     - A string of segments shorted by the trim switches, with the same capacitance at every code (doc/trim-string.rst). Built and measured on one cell on branch even-trim, and the equaliser drawn with it on branch layout-string (DRC clean, LVS match, every pair within the coupling bound); not yet merged, because the design solve and the channel benches are still to be run on it.
+     - A string of segments shorted by the trim switches, with the same capacitance at every code (doc/trim-string.rst). Built and measured on one cell on branch even-trim, and the equaliser drawn with it on branch layout-string (DRC clean, LVS match, every pair within the coupling bound); not yet merged: the first design solve on it reached 0.51 dB of flatness against 0.31 dB on main, and the boost read 3.08 dB at tt against its row's 2.82 dB.
      - Not yet run: the cell's G(fb)/G(0) over all 16 codes at the smallest k and k = 1, the channel's trim criterion over all 16 codes, and the boost row at every corner. A scratch deck measured the cell (doc/trim-string.rst).

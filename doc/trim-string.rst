@@ -38,4 +38,11 @@ Layout
 
 layout/equaliser.py on commit d644675 draws each string with its bit-0 segments beside the cell's axis, halves a and b interleaved, and each pair of string nodes on one track level as mirror images, with the centre nodes za and zb crossing the axis. ``signoff run signoff/equaliser.toml --only drc,lvs,pex`` found no DRC violation and an LVS match of 878 devices and 16 ports, and ``make coupling`` held all 173 pairs within the bound, the worst again outp/outn to vdd at 10.31 / 11.25 fF. The equaliser is 874.5 by 361.7 µm against 933.6 by 429.3 µm, and the script is 860 lines against 872. The signal nodes' wiring moved by at most 1.3 fF (v1p 61.8 to 60.5 fF, outp 229.4 to 226.1 fF). The boost bench was not run on it.
 
-Still to do before the string replaces the branches: the design solve on the new cell and its extraction, the channel benches and the boost row at every corner, the crossings, and a run of the planted fault tests/faults/trim_branch_unswitched.patch, which on eab27da shorts the bit-3 segments of half a at every code.
+First channel solve
+-------------------
+
+``make design`` on branch even-trim (commit 029607e) solved the channel on the string cell and the new extraction. Without the long branches' lead every cell lags about 700 ps at 10 MHz (k = 1: 354 ps before; the load slice k_el 192 ps against a lead of 4,552 ps), and the solve reached a flatness of only 0.507 / 0.501 dB (13.5 / 27 MS/s) against 0.294 / 0.315 dB on main, with larger phase-lead resistors (ce2_r 7.4 kohm against 82 ohm). On that solve and its redrawn equaliser (912.6 by 363.8 µm), at tt (``signoff sim signoff/dontdroop.toml response --corner tt`` and ``signoff sim signoff/equaliser.toml boost --corner tt``, extracted equaliser): flatness 0.519 / 0.543 dB and stopband 41.04 / 38.81 dB at code 8, flatness 0.631 dB at 13.5 MS/s and -20 C against 0.6 dB, and the boost 3.01 / 3.08 dB against its row's 2.22 to 2.82 dB. The equaliser now peaks too high, where on main it fell short at slow and fast.
+
+The cells' lag, now the same at every k and every code, is what the solve must absorb next. A cap_cmim across each degeneration would give back a lead that is the same at every code in the sense that matters: its time constant is the degeneration's resistance times a cap_cmim, which the trim holds in a fixed ratio to each integrator's time constant at every corner. It has not been tried.
+
+Still to do before the string replaces the branches: a solve that meets the flatness with margin, the channel benches and the boost row at every corner, the crossings, and a run of the planted fault tests/faults/trim_branch_unswitched.patch, which on eab27da shorts the bit-3 segments of half a at every code.
