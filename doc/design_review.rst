@@ -142,3 +142,48 @@ The plan was reviewed before design work against the specification alone, by wor
      - serious
      - A string of segments shorted by the trim switches, with the same capacitance at every code (doc/trim-string.rst). Built and measured on one cell on branch even-trim, and the equaliser drawn with it on branch layout-string (DRC clean, LVS match, every pair within the coupling bound); not yet merged: the first design solve on it reached 0.51 dB of flatness against 0.31 dB on main, and the boost read 3.08 dB at tt against its row's 2.82 dB.
      - Not yet run: the cell's G(fb)/G(0) over all 16 codes at the smallest k and k = 1, the channel's trim criterion over all 16 codes, and the boost row at every corner. A scratch deck measured the cell (doc/trim-string.rst).
+   * - E2
+     - The response and thd benches were not run at the crossings on the balanced equaliser, and the trim codes will move with the fix of E1.
+     - costs margin
+     - ``make crossings`` again once the trim network changes, with the response and thd benches.
+     - Not yet run.
+   * - E3
+     - layout/equaliser.py is 872 lines, and part of it assembles rows with channels and risers for any block.
+     - style
+     - One short script for each drawn block, with the cells drawn once and placed by fixed rows and track lists.
+     - Due when the next block is drawn. The script is 860 lines with the trim string on branch even-trim.
+   * - E4
+     - The job bench's node v2 peaks at 0.49 to 0.60 of the output at every corner, where the solve aims at 0.95, and v2 holds about a sixth of the cells' output noise.
+     - costs margin
+     - Find where the solve places v2's peak and judge the swings over the band that the signal occupies.
+     - Not yet done.
+   * - E5
+     - The models report of signoff labels every row as schematic, though the channel benches simulate the equaliser's extraction.
+     - tool
+     - The results pages and the README say which blocks are extracted.
+     - doc/results/dontdroop.rst
+   * - T1
+     - The master integrator's own offset, about 2.8 to 4.0 mV, is about two trim steps at a practical master capacitor.
+     - serious
+     - Chop the master, swapping its input and output connections halfway through the integration.
+     - Not built: the tuning loop does not exist yet.
+   * - T2
+     - The reference reaches the master through its reset switch, so the integration starts from an offset of a few per cent that moves with the switch's resistance.
+     - serious
+     - A hold state in which the reference is shorted, released on the edge that ends reset.
+     - Not built.
+   * - T3
+     - A search that starts before the bias is up, or soon after pd, decides on a half-biased master and can end at code 15.
+     - serious
+     - A ready flag from the bias core and its lines, and pd, reach the tuning logic, which waits for ready and restarts on pd release.
+     - Not built.
+   * - T4
+     - The plan counted 17.2 G-units where the solved network has 18.5, so its power figure was low.
+     - serious
+     - Budgets taken from the measured cell and the solved network; the design solve prints the G-unit sum and the projected power.
+     - spice/design.param's printout and the power row
+   * - T5
+     - The tuned rows as planned would take about 380 CPU-minutes, far beyond CI.
+     - serious
+     - The tuned job starts from a static supply with a PWL staircase, and the code rows run on a deck of the tuning blocks with the channel's line loads lumped.
+     - Not built.
