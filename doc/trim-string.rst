@@ -45,6 +45,6 @@ First channel solve
 
 The cells' lag, now the same at every k and every code, is what the solve must absorb next. A cap_cmim across each degeneration would give back a lead that is the same at every code in the sense that matters: its time constant is the degeneration's resistance times a cap_cmim, which the trim holds in a fixed ratio to each integrator's time constant at every corner. On one cell only (the scratch deck above with two cap_cmim of 13 µm² times k each, in opposite directions between sa1 and sa2 and between sb1 and sb2, not committed), the phase at 11 MHz, read at every third code, became -1.1 degrees at k = 1 (-3.1 to -2.2 without them, -1.7 to -1.0 on main), -0.4 to +0.1 degrees at k = 0.32 and +0.5 to +2.2 degrees at k = 0.2078, moving smoothly with the code, and the magnitude stayed within 1.0003 to 1.0059.
 
-The caps are now in the branch's cell (commit c6a9a71, xla1/xla2 and xlb1/xlb2) and drawn (commit 3e37795): ``signoff run signoff/equaliser.toml --only drc,lvs,pex`` found no DRC violation and an LVS match of 910 devices and 16 ports, and ``make coupling`` held all 232 pairs that it now lists within the bound. With them the cells' excess delay at 10 MHz falls back to 288 ps at k = 1 (in 294, e1 89, el -272 ps), but the design solve on that extraction (commit 2b762e4) still reaches only 0.490 / 0.519 dB of flatness. The loss of flatness is therefore not the cells' delay alone, and the solve's fit is the next thing to examine. That solve takes eleven units of ce1 a side where the array has ten, and layout/equaliser.py does not yet route the array of 24 units (the riser of ce2p_top meets none of its tracks), so no channel bench has run with the caps.
+The caps are now in the branch's cell (commit c6a9a71, xla1/xla2 and xlb1/xlb2) and drawn (commit 3e37795): ``signoff run signoff/equaliser.toml --only drc,lvs,pex`` found no DRC violation and an LVS match of 910 devices and 16 ports, and ``make coupling`` held all 232 pairs that it now lists within the bound. With them the cells' excess delay at 10 MHz falls back to 288 ps at k = 1 (in 294, e1 89, el -272 ps), but the design solve on that extraction (commit 2b762e4) still reaches only 0.490 / 0.519 dB of flatness. The loss of flatness is therefore not the cells' delay alone. Solving with the measured cell of one network and the cell_scaling response of the other (``python -m dontdroop.design`` on the tt logs of each, with main's extraction as wiring) gives 0.294 / 0.317 dB with the string cell's figures and main's cell_scaling, and 0.468 / 0.496 dB with main's cell figures and the string's cell_scaling. The fit depends on the lead of the small cells, which on main is about 1.8 ns for e1, 0.9 ns for e4 and 4.6 ns for the load slice at 10 MHz, and which the string removes. Lead capacitors in proportion to k give every cell the same lead, so the next step is a lead capacitor for each cell whose size the solve chooses. That solve takes eleven units of ce1 a side where the array has ten, and layout/equaliser.py does not yet route the array of 24 units (the riser of ce2p_top meets none of its tracks), so no channel bench has run with the caps.
 
 Still to do before the string replaces the branches: a solve that meets the flatness with margin, the capacitor array at the units that the solve takes, the channel benches and the boost row at every corner, the crossings, and a run of the planted fault tests/faults/trim_branch_unswitched.patch, which on eab27da shorts the bit-3 segments of half a at every code.
