@@ -26,7 +26,7 @@ Three faults are planted by the sign-off, each a patch in tests/faults/ applied 
 
 ## Work in progress
 
-The trim's binary branches leave the small cells' gain at the band edge dependent on the bit pattern, which spreads the equaliser's boost over the corners. A series string of segments shorted by the trim switches removes that dependence on one cell (at k = 0.21, |G(fb)/G(fb/10)| spans 1.0003 to 1.0021 over the 16 codes against 1.061 to 1.279 now) and is drawn into the equaliser with DRC, LVS and the coupling check passing. It is on branch even-trim and is not merged: without the long branches' lead the cells lag more, and the first design solve on it reached 0.51 dB of flatness against 0.31 dB on main ([doc/trim-string.rst](doc/trim-string.rst)).
+The trim's binary branches leave the small cells' gain at the band edge dependent on the bit pattern, which spreads the equaliser's boost over the corners. A series string of segments shorted by the trim switches removes that dependence on one cell (at k = 0.21, |G(fb)/G(fb/10)| spans 1.0003 to 1.0021 over the 16 codes against 1.061 to 1.279 now) and is drawn into the equaliser with DRC, LVS and the coupling check passing. It is on branch even-trim and is not merged: the design solve's fit relies on the lead that the long branches gave the small cells, and without it the solve reaches about 0.5 dB of flatness against 0.31 dB on main ([doc/trim-string.rst](doc/trim-string.rst)).
 
 ## Use
 
