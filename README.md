@@ -8,7 +8,7 @@ dontdroop is a video reconstruction filter for the analog output of a video DAC 
  trim[3:0], range ─► bias: constant-gm core on rppd, start-up ─► tail, ncas, pcas, bias and vcm lines
 ```
 
-Every transconductance is one degenerated cell (spice/transconductor.spice) scaled by its parameter k. The capacitors, the equaliser ratios and a phase-lead rppd in series with each integrating capacitor are solved by dontdroop/design.py from the measured cell, so that the transistor-level response equals the ideal cascade in both ranges with the cells' parasitic pole, the output pole and the load absorbed. The cell is measured at eleven values of k, because a small cell's long degeneration makes it lead where a large one lags, and the drawn equaliser's wiring comes from its extraction. The solve scales every node to the output's peak and chooses each node's impedance level from its share of the output noise (doc/noise-node-levels.rst); one unit of k is 163 µS in the 27 MS/s range.
+Every transconductance is one degenerated cell (spice/transconductor.spice) scaled by its parameter k. The capacitors, the equaliser ratios and a phase-correcting rppd in series with each integrating capacitor are solved by dontdroop/design.py from the measured cell, so that the transistor-level response equals the ideal cascade in both ranges with the cells' parasitic pole, the output pole and the load absorbed. The cell is measured at eleven values of k, because a small cell's long degeneration advances its phase where a large one lags, and the drawn equaliser's wiring comes from its extraction. The solve scales every node to the output's peak and chooses each node's impedance level from its share of the output noise (doc/noise-node-levels.rst); one unit of k is 163 µS in the 27 MS/s range.
 
 The cell's pmos cascodes take their gate (pcas) from a replica of the cascode whose source sits on a supply tap at 0.785 of vdd, above vcm by the output peak and the cascode's saturation voltage, so that every current source and cascode of the cell stays at least 50 mV above saturation with its outputs at vcm ± 0.25 V at the code each corner trims to (doc/failures/cascode-headroom.rst).
 
@@ -26,7 +26,7 @@ Three faults are planted by the sign-off, each a patch in tests/faults/ applied 
 
 ## Work in progress
 
-The trim's binary branches leave the small cells' gain at the band edge dependent on the bit pattern, which spreads the equaliser's boost over the corners. A series string of segments shorted by the trim switches removes that dependence on one cell (at k = 0.21, |G(fb)/G(fb/10)| spans 1.0003 to 1.0021 over the 16 codes against 1.061 to 1.279 now) and is drawn into the equaliser with DRC, LVS and the coupling check passing. It is on branch even-trim and is not merged: the design solve's fit relies on the lead that the long branches gave the small cells, and without it the solve reaches about 0.5 dB of flatness against 0.31 dB on main ([doc/trim-string.rst](doc/trim-string.rst)).
+The trim's binary branches leave the small cells' gain at the band edge dependent on the bit pattern, which spreads the equaliser's boost over the corners. A series string of segments shorted by the trim switches removes that dependence on one cell (at k = 0.21, |G(fb)/G(fb/10)| spans 1.0003 to 1.0021 over the 16 codes against 1.061 to 1.279 now) and is drawn into the equaliser with DRC, LVS and the coupling check passing. It is on branch even-trim and is not merged: the design solve's fit relies on the phase advance that the long branches gave the small cells, and without it the solve reaches about 0.5 dB of flatness against 0.31 dB on main ([doc/trim-string.rst](doc/trim-string.rst)).
 
 ## Use
 
