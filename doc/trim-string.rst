@@ -1,7 +1,7 @@
 Trim string for an even high-frequency response
 ===============================================
 
-The trim network of every cell on main is the fixed rppd between the pair's sources with four binary branches, each two rppd halves around a middle switch. A branch that is off leaves both halves hanging on the source nodes, so the capacitance that bypasses the degeneration depends on the bit pattern, and at small k the branches are long enough for it to matter in the band (doc/failures/equaliser-boost-corners.rst, finding E1 of the design review). A replacement network is built and measured on branch ``even-trim`` (commit eab27da), and the equaliser is drawn with it on branch ``layout-string`` (commit d644675). Neither is merged, because the design solve on it does not yet meet the flatness with margin.
+The binary trim branches on main make the small cells' gain at the band edge depend on the bit pattern (doc/failures/equaliser-boost-corners.rst, finding E1 in doc/design_review.rst). A replacement network is built and measured on branch ``even-trim`` (commit eab27da), and the equaliser is drawn with it on branch ``layout-string`` (commit d644675). Neither is merged, because the design solve on it does not yet meet the flatness with margin.
 
 Circuit
 -------
