@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - a2053db
+     - 27 min 0 s
+     - not taken
+     - docs only, against a98dfb0; the same values.csv and table.md, with nothing else running. Wall time from the start and end of ``.ci/run``
    * - a98dfb0
      - 23 min 7 s
      - not taken

@@ -18,7 +18,7 @@ The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells,
 
 ## Results
 
-A `.ci/run` of commit db5e686 in a clean clone with an empty HOME took 28 min 20 s on 8 cores (doc/timing.rst). `signoff run signoff/dontdroop.toml` ended SIGNOFF PASS, with every row met at tt, slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The noise row read 245.7 / 242.3 µV at 13.5 / 27 MS/s at the slow corner and 85 C against 250 µV, power 15.23 mW at tt against 16 mW, and PSRR 48.24 / 50.21 dB at the worst of 16 mismatch samples at tt against 40 dB. Outside CI, `make psrr-corners` on the same commit read the worst sample as 51.65 / 48.76 dB at slow and 48.96 / 50.77 dB at fast ([doc/results/psrr-corners.rst](doc/results/psrr-corners.rst)). `signoff run signoff/equaliser.toml` ended SIGNOFF OPEN, which is not a sign-off: the drawn equaliser passed DRC, LVS, extraction and its planted fault, but its own boost row read 2.18 dB at slow and 2.11 dB at fast, 27 MS/s, against 2.22 dB. That row stands in signoff/pending after three recorded attempts (doc/failures/equaliser-boost-corners.rst). Every row's worst figure at each corner is in the pages generated from that run, [doc/results/dontdroop.rst](doc/results/dontdroop.rst) and [doc/results/equaliser.rst](doc/results/equaliser.rst). The ladder and bias are schematic with estimated wire loads, and the equaliser is its extraction (capacitance only) in every channel bench. The sfdr_model and model_agreement rows are figures of the Python model, whose parameters the model bench measures at the same corner. Later commits change only docs, one Makefile comment, signoff/pending, the layout of the trim search's tests and the copy of the locked limits, whose corners now also carry the 1.2 V logic supply vddd (no deck uses it yet), and `.ci/run`s of commits 975cbd5 (26 min 8 s), 0b41309 (25 min 25 s) and a98dfb0 (23 min 7 s) in clean clones printed the same values.csv and table.md to the digit.
+A `.ci/run` of commit db5e686 in a clean clone with an empty HOME took 28 min 20 s on 8 cores (doc/timing.rst). `signoff run signoff/dontdroop.toml` ended SIGNOFF PASS, with every row met at tt, slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The noise row read 245.7 / 242.3 µV at 13.5 / 27 MS/s at the slow corner and 85 C against 250 µV, power 15.23 mW at tt against 16 mW, and PSRR 48.24 / 50.21 dB at the worst of 16 mismatch samples at tt against 40 dB. Outside CI, `make psrr-corners` on the same commit read the worst sample as 51.65 / 48.76 dB at slow and 48.96 / 50.77 dB at fast ([doc/results/psrr-corners.rst](doc/results/psrr-corners.rst)). `signoff run signoff/equaliser.toml` ended SIGNOFF OPEN, which is not a sign-off: the drawn equaliser passed DRC, LVS, extraction and its planted fault, but its own boost row read 2.18 dB at slow and 2.11 dB at fast, 27 MS/s, against 2.22 dB. That row stands in signoff/pending after three recorded attempts (doc/failures/equaliser-boost-corners.rst). Every row's worst figure at each corner is in the pages generated from that run, [doc/results/dontdroop.rst](doc/results/dontdroop.rst) and [doc/results/equaliser.rst](doc/results/equaliser.rst). The ladder and bias are schematic with estimated wire loads, and the equaliser is its extraction (capacitance only) in every channel bench. The sfdr_model and model_agreement rows are figures of the Python model, whose parameters the model bench measures at the same corner. Later commits change only docs, one Makefile comment, signoff/pending, the layout of the trim search's tests and the copy of the locked limits, whose corners now also carry the 1.2 V logic supply vddd (no deck uses it yet), and `.ci/run`s of commits 975cbd5 (26 min 8 s), 0b41309 (25 min 25 s), a98dfb0 (23 min 7 s) and a2053db (27 min 0 s) in clean clones printed the same values.csv and table.md to the digit.
 
 The cell's own bench (`make crossings`, schematic) holds every current source and cascode at least 60.1 mV above saturation with its outputs at vcm ± 0.25 V at every crossing, at the code that the channel trims to there and the next, and the channel's response and thd benches hold their rows at the crossings where they ran (doc/crossings.rst).
 
@@ -26,7 +26,7 @@ Three faults are planted by the sign-off, each a patch in tests/faults/ applied 
 
 ## Work in progress
 
-The trim's binary branches leave the small cells' gain at the band edge dependent on the bit pattern, which spreads the equaliser's boost over the corners. A series string of segments shorted by the trim switches removes that dependence on one cell (at k = 0.21, |G(fb)/G(fb/10)| spans 1.0003 to 1.0021 over the 16 codes against 1.061 to 1.279 now) and is drawn into the equaliser with DRC, LVS and the coupling check passing. It is on branch even-trim and is not merged: the design solve's fit relies on the phase advance that the long branches gave the small cells, and without it the solve reaches about 0.5 dB of flatness against 0.31 dB on main ([doc/trim-string.rst](doc/trim-string.rst)).
+The trim's binary branches leave the small cells' gain at the band edge dependent on the bit pattern, which spreads the equaliser's boost over the corners. A series string of segments shorted by the trim switches removes that dependence on one cell (at k = 0.21, |G(fb)/G(fb/10)| spans 1.0003 to 1.0021 over the 16 codes against 1.061 to 1.279 now) and was drawn into the equaliser with DRC, LVS and the coupling check passing (commits d644675 and 3e37795); the branch's last solve needs a capacitor array that the layout script does not route yet. It is on branch even-trim and is not merged: the design solve's fit relies on the phase advance that the long branches gave the small cells, and without it the solve reaches about 0.5 dB of flatness against 0.31 dB on main ([doc/trim-string.rst](doc/trim-string.rst)).
 
 ## Use
 
