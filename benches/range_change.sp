@@ -50,8 +50,9 @@ foreach target 0 1
 end
 
 * range change at 2 us and back at 27 us, 2 ns edges
-* code 6 is kept rather than searched, because the settling does not depend on the trim
-* within a few codes and every step of a search costs an operating point of the channel.
+* code 6 is held at every corner rather than searched, because every step of a search costs an
+* operating point of the channel. The settling depends on the code: a slow part trims to code 14
+* and settles more slowly than this run measures.
 alterparam range_bit = $first
 reset
 let start = $supply*$first
