@@ -3,12 +3,17 @@
 * the break (plus on the cells' side, the net path.stab_NAME) and path.istab_NAME a current source
 * into that side, both at 0 ac; prints phase_margin_NAME_deg, unity_gain_NAME_mhz and, where the
 * phase reaches -180 degrees, gain_margin_NAME_db. Every downward unity crossing is judged and
-* the worst one printed; the gain margin is the least over every crossing of -180 degrees.
+* the worst one printed; the gain margin is the least over every crossing of -180 degrees. The
+* phase is unwrapped from the lowest frequency and not reduced modulo 360 degrees, so a crossing
+* beyond -540 degrees reads as a negative margin.
+* the loop counter is a string variable, since the destroy at the end of each loop removes
+* every vector of the current plot
 set loop_failed = 0
-let loopindex = 0
+set loopcount = 0
 foreach loop_name $loop_names
-  let loopindex = loopindex + 1
-  set loop_path = $loop_paths[$&loopindex]
+  let loopnext = $loopcount + 1
+  set loopcount = "$&loopnext"
+  set loop_path = $loop_paths[$loopcount]
 
 * voltage injection, then current injection, each alone
   alter @v.{$loop_path}.vstab_{$loop_name}[acmag] = 1
