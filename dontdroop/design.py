@@ -83,9 +83,6 @@ WIRE_LOADS = {"n1": 25e-15, "nl": 20e-15, "n3": 25e-15, "v1": 0.0, "v2": 0.0, "o
 EXTRACTED_NODES = {"inp": "n3", "inn": "n3", "v1p": "v1", "v1n": "v1", "v2p": "v2", "v2n": "v2",
                    "outp": "out", "outn": "out"}
 
-# its common-mode control nets, whose wiring the stability bench puts on each loop
-CONTROL_NETS = ("cmcv1", "cmcv2", "cmco")
-
 # phase-lead resistors in series with the integrating capacitors: R C = 1/wp puts a zero on
 # the cells' parasitic pole, and because wp does not move with the range, one R serves both
 LEAD = {"c1_f": "c1_r", "cl_f": "cl_r", "c3_f": "c3_r", "ce1_f": "ce1_r", "ce2_f": "ce2_r", "c2_f": "c2_r"}
@@ -270,7 +267,7 @@ def wire_loads(cell):
 def read_wiring(path):
     """Capacitance per side on the equaliser's signal nets in its extracted netlist, each capacitor
     counted in full on every net that it touches, and each node the mean of its two sides."""
-    totals = {net: 0.0 for net in (*EXTRACTED_NODES, *CONTROL_NETS)}
+    totals = {net: 0.0 for net in EXTRACTED_NODES}
     lines = subcircuit(read_lines(path), "equaliser", path)
     for line in lines:
         if not line[:1] in ("C", "c"):
@@ -288,7 +285,6 @@ def read_wiring(path):
     wiring = {}
     for net, node in EXTRACTED_NODES.items():
         wiring[node] = wiring.get(node, 0.0) + totals[net] / 2
-    wiring.update({net: totals[net] for net in CONTROL_NETS})
     return wiring
 
 
@@ -930,8 +926,7 @@ def write_param(values, cell, coefficients, source, stream):
         delays = ", ".join(f"{name[2:]} {cell.delay_s(values[name]) * 1e12:.0f}" for name, *_ in CELLS)
         print(f"* excess delay of each cell at 10 MHz, ps (negative leads): {delays}", file=stream)
     if cell.wiring:
-        print("* drawn equaliser's wiring from its extraction, per side on the signal nodes and in all on the "
-              "common-mode control nets, for the stability bench", file=stream)
+        print("* drawn equaliser's wiring from its extraction, per side on the signal nodes", file=stream)
         wiring = " ".join(f"wire_{node}={capacitance:.4e}" for node, capacitance in cell.wiring.items())
         print(f".param {wiring}", file=stream)
     print(f"* cmfb sense loading per side: {cell.sense_fixed * 1e15:.1f} fF and "

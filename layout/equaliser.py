@@ -694,11 +694,11 @@ def cmfb_rows(devices):
     ]
 
 
-def transconductor(schematic, k, name):
+def transconductor(schematic, size, name):
     """Each channel's tracks from the bottom. The twins of the two sides share a level as mirror
     images; a net that the centre devices carry across the axis lies on its own level, beside its
     twin with the same span."""
-    rows = transconductor_rows(schematic.devices("transconductor", {"k": k}))
+    rows = transconductor_rows(schematic.devices("transconductor", size))
 
     # the two nodes of each trim switch take a level each, only as long as their own pins: as
     # twins of one span they ran the cell's width side by side and put 9 fF across each open
@@ -729,8 +729,8 @@ def transconductor(schematic, k, name):
                     loose=nodes, spread=1000, room=2000)
 
 
-def cmfb(schematic, k, name):
-    rows = cmfb_rows(schematic.devices("cmfb", {"k": k}))
+def cmfb(schematic, size, name):
+    rows = cmfb_rows(schematic.devices("cmfb", size))
     channels = [
         [],
         ["vss", "vdd", "ep1 en1", "ep2 en2"],
@@ -806,7 +806,7 @@ def equaliser(schematic):
     for name, device in devices.items():
         if device.model in ("transconductor", "cmfb"):
             build = transconductor if device.model == "transconductor" else cmfb
-            cell, pins = build(schematic, device.size["k"], f"{device.model}_{name}")
+            cell, pins = build(schematic, device.size, f"{device.model}_{name}")
             blocks[name] = child(cell, pins, dict(zip(schematic.ports(device.model), device.nodes)))
         elif device.model == "rppd":
             blocks[name] = block_of(device)

@@ -1,4 +1,4 @@
-.subckt cmfb inp inn vcm cmc bias vdd vss k=1
+.subckt cmfb inp inn vcm cmc bias vdd vss k=1 clead=0.2p
 * k is the total k of the cells on cmc and sizes only the capacitors, since the cmc
 * capacitance of those cells (0.7 pF per unit k at range 1, 1 pF at range 0) sets the cmc pole
 
@@ -9,10 +9,12 @@
 .param cffu=0.1p
 .param aff='sqrt(cffu*k/1.5e-3)'
 
-* lead: 0.2 pF per unit k across each degeneration puts a zero at about three times the
-* cmc pole for every k, as both scale with 1/k; unlike the feedforward it adds no load
-* to the sensed nodes
-.param clead=0.2p
+* lead: clead per unit k across each degeneration. The default 0.2 pF puts a zero at about
+* three times the cmc pole for every k, as both scale with 1/k (8 MHz at k = 2). Above the
+* zero the degeneration is bypassed and the lead turns to lag: on v2's loop (k = 2.05) it gives
+* phase below 16 MHz and costs 16 degrees at 40 MHz. A loop that crosses over well above the
+* default lead's zero takes a smaller clead, which moves the zero and the lag above it up.
+* Unlike the feedforward it adds no load to the sensed nodes.
 .param alead='sqrt(clead*k/1.5e-3)'
 
 * sense pairs: inp and inn each against vcm, about 8 uA per device

@@ -221,7 +221,7 @@ def test_read_wiring_counts_each_capacitor_on_every_net_it_touches():
     assert wiring["v2"] == pytest.approx((100e-15 + 0.02e-15 + 120e-15) / 2)
     assert wiring["out"] == pytest.approx(150e-15)
     assert wiring["n3"] == pytest.approx(70e-15)
-    assert wiring["cmco"] == pytest.approx(100e-15)
+    assert "cmco" not in wiring
     cell = replace(design.ideal_cell(200e-6), wiring=wiring)
     assert design.wire_loads(cell)["n3"] == pytest.approx(design.WIRE_LOADS["n3"] + 70e-15)
     assert "cmco" not in design.wire_loads(cell)
