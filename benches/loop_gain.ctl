@@ -1,10 +1,8 @@
 * loop gain of each broken loop by double injection, included in a .control block
 * needs the lists loop_names and loop_paths, where path.vstab_NAME is a 0 V source in series at
 * the break (plus on the cells' side, the net path.stab_NAME) and path.istab_NAME a current source
-* into that side, both at 0 ac; prints phase_margin_NAME_deg, unity_gain_NAME_mhz and, where the
-* phase reaches -180 degrees, gain_margin_NAME_db. Every downward unity crossing is judged and
-* the worst one printed; the gain margin is the least over every crossing of -180 degrees. The
-* phase is unwrapped from the lowest frequency and not reduced modulo 360 degrees, so a crossing
+* into that side, both at 0 ac; prints phase_margin_NAME_deg and unity_gain_NAME_mhz. Every
+* downward unity crossing is judged and the worst one printed. The phase is unwrapped from the lowest frequency and not reduced modulo 360 degrees, so a crossing
 * beyond -540 degrees reads as a negative margin.
 * the loop counter is a string variable, since the destroy at the end of each loop removes
 * every vector of the current plot
@@ -49,8 +47,6 @@ foreach loop_name $loop_names
   let pm = 1000
   let ugf = 0
   let found = 0
-  let gm = 1000
-  let gfound = 0
   let n = 0
   while n < npts - 1
     let a = tmag[n]
@@ -67,18 +63,6 @@ foreach loop_name $loop_names
         end
       end
     end
-    let pa = 180 + tph[n]
-    let pb = 180 + tph[n+1]
-    if pa > 0
-      if pb <= 0
-        let x = pa/(pa - pb)
-        let gx = -20*log10(a) - x*20*(log10(b) - log10(a))
-        let gfound = gfound + 1
-        if gx < gm
-          let gm = gx
-        end
-      end
-    end
     let n = n + 1
   end
 
@@ -89,9 +73,6 @@ foreach loop_name $loop_names
     let ugfm = real(ugf)/1e6
     echo "phase_margin_{$loop_name}_deg = $&pm"
     echo "unity_gain_{$loop_name}_mhz = $&ugfm"
-  end
-  if gfound > 0
-    echo "gain_margin_{$loop_name}_db = $&gm"
   end
   destroy all
 end

@@ -155,18 +155,17 @@ def main():
     log = folder / "stability.log"
     names = {"trim_code"}
     for _, _, loop in breaks:
-        names |= {f"phase_margin_{loop}_deg", f"unity_gain_{loop}_mhz", f"gain_margin_{loop}_db"}
+        names |= {f"phase_margin_{loop}_deg", f"unity_gain_{loop}_mhz"}
     figures = design.read_figures(log, names)
-    missing = [n for n in sorted(names) if n.startswith(("phase_margin", "unity_gain", "trim")) and n not in figures]
+    missing = [n for n in sorted(names) if n not in figures]
     if missing:
         raise BenchError(f"{log}: no {', '.join(missing)}")
     print(f"trim_code = {int(figures['trim_code'])}")
     for _, _, loop in breaks:
-        for name in (f"phase_margin_{loop}_deg", f"unity_gain_{loop}_mhz", f"gain_margin_{loop}_db"):
-            if name in figures:
-                if not math.isfinite(figures[name]):
-                    raise BenchError(f"{name} is not finite")
-                print(f"{name} = {figures[name]:.4f}")
+        for name in (f"phase_margin_{loop}_deg", f"unity_gain_{loop}_mhz"):
+            if not math.isfinite(figures[name]):
+                raise BenchError(f"{name} is not finite")
+            print(f"{name} = {figures[name]:.4f}")
         print(f"phase_margin_deg = {figures[f'phase_margin_{loop}_deg']:.4f}")
     return 0
 

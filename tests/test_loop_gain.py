@@ -26,7 +26,6 @@ PATHS = {"two": "xdut.xa", "late": "xdut.xa", "early": "xdut.xa", "three": "xdut
 FINE = np.logspace(3, np.log10(2e9), 200001)
 PM_TOL_DEG = 0.5
 UGF_TOL = 0.02
-GM_TOL_DB = 0.5
 
 
 def pole(f, fp):
@@ -135,7 +134,7 @@ def test_cases_have_the_intended_shape():
         inside = np.abs(loop_gain(name, FINE[(FINE > fa * 1.01) & (FINE < fb)], PARAMS))
         assert inside.min() < 0.8 and inside.max() > 1.3
 
-    # three poles: one crossing and one gain margin
+    # three poles: one crossing, and a phase that passes -180 degrees above it
     unity, gain = crossings("three")
     assert len(unity) == 1 and len(gain) == 1 and gain[0] > 3
 
@@ -148,8 +147,6 @@ def test_two_pole_loop(tmp_path, a0):
     result = run_loops(tmp_path, ["two"], two_a0=a0)
     assert result.returncode == 0, result.stdout + result.stderr
     check_loop("two", result, {**PARAMS, "two_a0": a0})
-    # the phase of two poles never reaches -180 degrees
-    assert "gain_margin_two_db" not in result.stdout
     assert not re.search(r"^error", result.stdout, re.M)
 
 
@@ -171,12 +168,10 @@ def test_each_loop_prints_its_own_figures(tmp_path, names):
         check_loop(name, result)
 
 
-def test_gain_margin_of_three_poles(tmp_path):
+def test_three_poles_whose_phase_passes_minus_180(tmp_path):
     result = run_loops(tmp_path, ["three"])
     assert result.returncode == 0, result.stdout + result.stderr
     check_loop("three", result)
-    _, gain = crossings("three")
-    assert figure("gain_margin_three_db", result.stdout) == pytest.approx(min(gain), abs=GM_TOL_DB)
 
 
 @pytest.mark.parametrize("params, messages", [
