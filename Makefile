@@ -53,11 +53,13 @@ plots:
 RESULTS_CONFIG ?= $(CONFIG)
 RESULTS_SPEC ?= build/signoff/$(basename $(notdir $(RESULTS_CONFIG)))/spec
 RESULTS_TITLE ?= Results
+# a paragraph on how rows were measured, after the page's first
+RESULTS_NOTE ?=
 
 results:
 	@test -n "$(RESULTS_RUN)" || { echo "error: set RESULTS_RUN to what was run" >&2; exit 1; }
 	$(PYTHON) -m dontdroop.results $(RESULTS_CONFIG) $(RESULTS_SPEC) --run "$(RESULTS_RUN)" \
-		--title "$(RESULTS_TITLE)" --out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
+		--title "$(RESULTS_TITLE)" --note "$(RESULTS_NOTE)" --out doc/results/$(basename $(notdir $(RESULTS_CONFIG))).rst
 
 # psrr over the row's 16 mismatch samples at every corner, outside CI (doc/results/psrr-corners.rst)
 PSRR_RUN = build/psrr-corners

@@ -130,7 +130,7 @@ The plan was reviewed before design work against the specification alone, by wor
    * - D4
      - PSRR is held at the typical corner alone with 1.2 dB of margin, set by the drawn equaliser's uneven coupling of its differential nets to vdd and the bias lines.
      - costs margin
-     - Each cell of the equaliser is placed and routed as the mirror image of itself, the capacitor array's p and n units are mirror images, and the top channel's pairs run side by side with neighbours of their own span (doc/failures/equaliser-shielded-routing.rst). Inside the cells, the input quads, the source nodes' levels, the side-2 branch resistors and the split trim switches were made mirror images too, so all 173 pairs are within the bound (doc/failures/equaliser-inner-pairs.rst). The worst sample rose from 42.73 to 48.24 dB at tt, and reads 51.65 / 48.76 dB at slow and 48.96 / 50.77 dB at fast, where it read 40.96 dB at 13.5 MS/s before the cells were balanced.
+     - Each cell of the equaliser is placed and routed as the mirror image of itself, the capacitor array's p and n units are mirror images, and the top channel's pairs run side by side with neighbours of their own span (doc/failures/equaliser-shielded-routing.rst). Inside the cells, the input quads, the source nodes' levels, the side-2 branch resistors and the split trim switches were made mirror images too, so all 173 pairs are within the bound (doc/failures/equaliser-inner-pairs.rst). The worst sample rose from 42.73 to 48.24 dB at tt, and now reads 49.00 / 50.59 dB at tt, 52.10 / 48.80 dB at slow and 49.81 / 51.76 dB at fast (commit 574548b), where it read 40.96 dB at 13.5 MS/s before the cells were balanced.
      - ``make coupling`` (per-side coupling of every pair from the extraction, tests/test_coupling.py); the psrr row at tt; ``make psrr-corners`` runs the 16 samples at slow and fast too (doc/results/psrr-corners.rst)
    * - D5
      - Fast process at -20 C trimmed to code 0, with no code in hand.

@@ -6,7 +6,7 @@ The plan budgets 3 s for one channel operating point and AC run, 3 min for the T
 Whole CI run
 ------------
 
-``.ci/run`` of commit db5e686 in a clean clone with an empty HOME took 28 min 20 s on 8 cores, with 12,688 s of user CPU time (``/usr/bin/time`` in the run's log), and nothing else ran on the machine. ``signoff run signoff/dontdroop.toml`` ended SIGNOFF PASS and ``signoff run signoff/equaliser.toml`` SIGNOFF OPEN, as before. A second run, of commit 975cbd5, which differs from db5e686 only in docs, one Makefile comment and signoff/pending, took 26 min 8 s with 11,750 s of user CPU and printed the same figures, and a third, of commit 0b41309, took 25 min 25 s with 11,303 s and printed them again, so the time of one run varies by about 10% with the same work. The two configurations run side by side, with the tests and ``make coupling`` beside them. The Python environment and the layout took 15 s, the channel's benches started 29 s after the run, and the equaliser's configuration ended after 3 min 33 s. The channel's configuration ended after 28 min 5 s. The runs' times add up to 12,650 s, so a run had nearly all of a core, and every core was busy until the last few minutes, when fewer runs than cores were left.
+``.ci/run`` of commit 574548b in a clean clone with an empty HOME took 26 min 41 s on 8 cores, with 12,135 s of user CPU time (``/usr/bin/time`` in the run's log), and nothing else ran on the machine. ``signoff run signoff/dontdroop.toml`` ended SIGNOFF PASS and ``signoff run signoff/equaliser.toml`` SIGNOFF OPEN with the boost row pending. The two configurations run side by side, with the tests and ``make coupling`` beside them. The Python environment and the layout took 14 s, the equaliser's configuration ended 3 min 9 s after the run started and the channel's after 26 min 40 s (file times of the clone and of each configuration's report). The stability bench now breaks each CMFB loop in the whole channel with the equaliser extracted, and its six runs took 1,843 s in all, against 601 s for the isolated loops of commit db5e686; the run as a whole was not longer, since the time of one run varies by about 10% with the same work (the runs of db5e686, 975cbd5 and 0b41309 below). The runs' times add up to 12,151 s, so a run had nearly all of a core.
 
 .. list-table::
    :header-rows: 1
@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - 574548b
+     - 26 min 41 s
+     - 12,135 s
+     - the stability bench breaks each CMFB loop in the whole channel at its trim code, and v2's CMFB has a quarter of the lead; the whole run ended SIGNOFF PASS
    * - a2053db
      - 27 min 0 s
      - not taken
@@ -59,7 +63,7 @@ Whole CI run
 Where the time goes
 -------------------
 
-Sums of the run times of each bench in the run of commit db5e686, from the file times of its run folders (a run starts with its ``run.log.cmd`` and ends with the last file written in its folder):
+Sums of the run times of each bench in the run of commit 574548b, from the file times of its run folders (a run starts with its ``run.log.cmd`` or ``command.log.cmd`` and ends with the last file written in its folder):
 
 .. list-table::
    :header-rows: 1
@@ -69,34 +73,36 @@ Sums of the run times of each bench in the run of commit db5e686, from the file 
      - sum of run times
    * - thd
      - 12
-     - 3,222 s
+     - 2,774 s
    * - job
      - 6
-     - 2,831 s
+     - 2,343 s
    * - psrr
      - 32
-     - 2,408 s
-   * - response
-     - 8
-     - 1,137 s
-   * - model
-     - 6
-     - 1,032 s
-   * - range_change
-     - 3
-     - 782 s
+     - 2,181 s
    * - stability
      - 6
-     - 601 s
+     - 1,843 s
+   * - response
+     - 8
+     - 1,009 s
+   * - model
+     - 6
+     - 890 s
+   * - range_change
+     - 3
+     - 568 s
    * - noise
      - 2
-     - 240 s
+     - 219 s
    * - power
      - 1
-     - 193 s
+     - 156 s
    * - transconductor, cmfb, trim, startup
      - 15
-     - 205 s
+     - 168 s
+
+A stability run is the channel's trim search and then two AC runs of 127 points (1 kHz to 2 GHz) for each of the six loops, each with its own operating point, about 70 s a loop at tt.
 
 A channel run spends its time in two things, operating points and the long transients. The extracted channel has about 23,000 equations (22,954 in the operating-point deck of commit 3600ec2), because every MOS finger and every rppd segment of the drawn equaliser is a device of its own in the extraction (1,512 MOS and 1,010 rppd, beside 18,495 capacitors) and each PSP device brings internal nodes. One Newton iteration takes about 10 ms, three quarters of it in the devices' load: a PSP evaluation costs about 7 µs and an rppd one 1 µs (1,000 of each in a test deck, ``rusage``). An operating point takes 1,100 to 1,300 iterations of gmin stepping, 15 to 20 s. Every ``ac`` command computes its own, and a transient iteration costs about 17 ms.
 
@@ -163,7 +169,7 @@ Not taken
      - it does not: every ``op`` and ``ac`` starts again from the junction guesses
    * - ``.nodeset`` of every node from the solution at the neighbouring code
      - 10 iterations, but 13 s over the nodesets against 22 s for the stepped point, and the nodesets name the extracted nets, which change with the layout
-   * - ``noopiter itl2=15`` in the stability bench
-     - 12 min rather than 83 s at tt, 27 MS/s
+   * - ``noopiter itl2=15`` in the isolated loops of the stability bench before commit 9e0f495
+     - 12 min rather than 83 s at tt, 27 MS/s; the present stability bench runs the whole channel with the channel benches' options
    * - a coarser time step in the job and thd transients
      - not run: the step sets the accuracy of figures held to four digits

@@ -222,7 +222,7 @@ def extracted_text(config):
             f"their schematics.")
 
 
-def page(config, spec, run, title, only=None):
+def page(config, spec, run, title, only=None, note=""):
     rows = read_rows(config)
     if only:
         missing = sorted(set(only) - {row.name for row in rows})
@@ -241,6 +241,8 @@ def page(config, spec, run, title, only=None):
              f"of {run}. Each cell is the worst value at that corner, 13.5 MS/s / 27 MS/s where the row "
              f"runs in both ranges, at the settings named beside the row, and over the mismatch samples "
              f"where the row has any.{extracted_text(config)}", ""]
+    if note:
+        lines += [note, ""]
     locked = [row for row in rows if row.locked]
     own = [row for row in rows if not row.locked]
     if locked:
@@ -257,11 +259,12 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="what was run, for the page's first lines")
     parser.add_argument("--title", default="Results")
     parser.add_argument("--rows", help="only these rows, with commas between them")
+    parser.add_argument("--note", default="", help="a paragraph after the first, on how rows were measured")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
         only = arguments.rows.split(",") if arguments.rows else None
-        text = page(arguments.config, arguments.spec, arguments.run, arguments.title, only)
+        text = page(arguments.config, arguments.spec, arguments.run, arguments.title, only, arguments.note)
     except ResultsError as error:
         raise SystemExit(f"error: {error}")
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

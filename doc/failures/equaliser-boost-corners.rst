@@ -25,3 +25,5 @@ After the equaliser was redrawn with mirrored cells (commit a670df9, doc/failure
 One cell at tt, range 1, shows where the step comes from (a copy of the cell_scaling deck of ``signoff sim signoff/dontdroop.toml cell_scaling --corner tt`` with its sweep replaced by codes 2, 6, 7, 8, 9 and 14 at k = 0.32 and 1, not committed). G(20 MHz)/G(0) of the k = 0.32 cell reads 1.143, 1.094, 1.065, 1.125, 1.097 and 1.057 in magnitude, at 13.9, 11.1, 11.0, 11.2, 11.1 and 8.0 degrees. The k = 1 cell stays within 1.000 to 1.007 and -3.1 to -2.2 degrees. The small cell's high-frequency gain therefore alternates with bit 0 and jumps by 5.6% from code 7 to code 8, where the three longest branches turn off and the shortest turns on. Its phase lead hardly moves there. The branches that are switched off still hang their long rppd halves on the source nodes, so the capacitance that bypasses the degeneration depends on which bits are set, not only on the code's value. A trim whose branches load the source nodes alike at every code should remove most of this, for example equal branches in a thermometer code, so that each step switches one branch of the same length. It has not been tried.
 
 With the cells balanced inside as well (doc/failures/equaliser-inner-pairs.rst) and the design solved again on that extraction, the clean-clone ``.ci/run`` of commit db5e686 read the boost as 2.6255 / 2.5452 dB at tt, 2.2299 / 2.1795 dB at slow and 2.4400 / 2.1123 dB at fast, so the spread is still about 0.4 dB and 27 MS/s stays below the row at both corners. The same carry shows in the channel's trim gain: at tt its gain at 1.5 fb against fb/10 rose by only 0.146 dB from code 7 to code 8 at 13.5 MS/s and fell by 0.007 dB at 27 MS/s (job bench), against about 1.15 dB a code over the span, so the trim has nearly no step there (doc/failures/trim-search-flat-carry.rst).
+
+With a quarter of the lead on v2's CMFB (doc/failures/cmfb-v2-loop-in-channel.rst), the clean-clone ``.ci/run`` of commit 574548b read the boost as 2.6246 / 2.5425 dB at tt, 2.2293 / 2.1774 dB at slow and 2.4392 / 2.1101 dB at fast, 0.0006 to 0.0027 dB below the run of db5e686.
