@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - bae7b08
+     - 24 min 7 s
+     - 11,082 s
+     - docs, the results pages' note and its test, against 574548b; the same values.csv and table.md, with nothing else running
    * - 574548b
      - 26 min 41 s
      - 12,135 s
