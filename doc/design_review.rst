@@ -68,9 +68,9 @@ The plan was reviewed before design work against the specification alone, by wor
      - The pole Q is bounded and the fit is global with a fixed seed.
      - tests/test_fit.py (gain above 2.5 fb below 3 dB)
    * - R12
-     - Isolated CMFB fixtures with inputs at vcm hid v2's loop through v1 and its lead's lag; in the channel v2 read 42.3 degrees.
+     - Isolated CMFB fixtures with inputs at vcm hid v2's loop through v1 and its phase advance's lag; in the channel v2 read 42.3 degrees.
      - costs margin
-     - Loops broken in the channel; v2's lead cut to a quarter (doc/failures/cmfb-v2-loop-in-channel.rst).
+     - Loops broken in the channel; v2's phase-advance capacitance cut to a quarter (doc/failures/cmfb-v2-loop-in-channel.rst).
      - stability bench
    * - C1
      - A constant-gm core's current falls by 0.59 to 0.71 from 85 C to -20 C at fixed G, so margins set at the fast corner (85 C) leave the cells clipping below 1 Vpp at fast process and -20 C.

@@ -22,7 +22,7 @@ Whole CI run
    * - 574548b
      - 26 min 41 s
      - 12,135 s
-     - the stability bench breaks each CMFB loop in the whole channel at its trim code, and v2's CMFB has a quarter of the lead; the whole run ended SIGNOFF PASS
+     - the stability bench breaks each CMFB loop in the whole channel at its trim code, and v2's CMFB has a quarter of the phase-advance capacitance; the whole run ended SIGNOFF PASS
    * - a2053db
      - 27 min 0 s
      - not taken

@@ -1,4 +1,4 @@
-.subckt cmfb inp inn vcm cmc bias vdd vss k=1 clead=0.2p
+.subckt cmfb inp inn vcm cmc bias vdd vss k=1 cadv=0.2p
 * k is the total k of the cells on cmc and sizes only the capacitors, since the cmc
 * capacitance of those cells (0.7 pF per unit k at range 1, 1 pF at range 0) sets the cmc pole
 
@@ -9,13 +9,13 @@
 .param cffu=0.1p
 .param aff='sqrt(cffu*k/1.5e-3)'
 
-* lead: clead per unit k across each degeneration. The default 0.2 pF puts a zero at about
-* three times the cmc pole for every k, as both scale with 1/k (8 MHz at k = 2). Above the
-* zero the degeneration is bypassed and the lead turns to lag: on v2's loop (k = 2.05) it gives
-* phase below 16 MHz and costs 16 degrees at 40 MHz. A loop that crosses over well above the
-* default lead's zero takes a smaller clead, which moves the zero and the lag above it up.
+* phase advance: cadv per unit k across each degeneration. The default 0.2 pF puts a zero at
+* about three times the cmc pole for every k, as both scale with 1/k (8 MHz at k = 2). Above
+* the zero the degeneration is bypassed and the advance turns to lag: on v2's loop (k = 2.05)
+* it gives phase below 16 MHz and costs 16 degrees at 40 MHz. A loop that crosses over well
+* above the default zero takes a smaller cadv, which moves the zero and the lag above it up.
 * Unlike the feedforward it adds no load to the sensed nodes.
-.param alead='sqrt(clead*k/1.5e-3)'
+.param aadv='sqrt(cadv*k/1.5e-3)'
 
 * sense pairs: inp and inn each against vcm, about 8 uA per device
 * w/l 8u/1u keeps the pair in moderate inversion, so the sources leave the sinks
@@ -29,8 +29,8 @@ xsn2 cmc vcm so vss sg13_hv_nmos w=8u l=1u ng=2
 * dc gain from the sensed common mode to cmc is 0.9
 xrdp sp sq vss rppd w=0.5u l={50k/260*0.506u} b=0
 xrdn sn so vss rppd w=0.5u l={50k/260*0.506u} b=0
-xclp sp sq cap_cmim w={alead} l={alead}
-xcln sn so cap_cmim w={alead} l={alead}
+xclp sp sq cap_cmim w={aadv} l={aadv}
+xcln sn so cap_cmim w={aadv} l={aadv}
 
 * tail sinks: half units of the cell sink (2u/2u over 20 kohm), gate on bias
 xtp1 sp bias tp1 vss sg13_hv_nmos w=2u l=2u

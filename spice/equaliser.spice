@@ -52,9 +52,10 @@ xc2n1 ce2n_top vss cap_cmim w={ceu_w} l={ceu_w}
 
 * common-mode loops
 xcmv1 v1p v1n vcm cmcv1 bias vdd vss cmfb k={k_e1}
-* v2's loop crosses over near 45 to 50 MHz in range 1, far above the default lead's zero; a
-* quarter of that lead puts its zero at 31 MHz, so that it still gives phase at the crossover
-xcmv2 v2p v2n vcm cmcv2 bias vdd vss cmfb k={k_e2+k_e4+k_e5} clead=0.05p
+* v2's loop crosses over near 45 to 50 MHz in range 1, far above the zero of the default phase
+* advance; a quarter of that capacitance puts its zero at 31 MHz, so that it still gives phase
+* at the crossover
+xcmv2 v2p v2n vcm cmcv2 bias vdd vss cmfb k={k_e2+k_e4+k_e5} cadv=0.05p
 xcmo outp outn vcm cmco bias vdd vss cmfb k={k_e3+k_ef+k_el+k_et}
 
 * no estimated wire loads: the drawn equaliser's extraction carries its wiring
