@@ -2,8 +2,10 @@
 * needs the lists loop_names and loop_paths, where path.vstab_NAME is a 0 V source in series at
 * the break (plus on the cells' side, the net path.stab_NAME) and path.istab_NAME a current source
 * into that side, both at 0 ac; prints phase_margin_NAME_deg and unity_gain_NAME_mhz. Every
-* downward unity crossing is judged and the worst one printed. The phase is unwrapped from the lowest frequency and not reduced modulo 360 degrees, so a crossing
-* beyond -540 degrees reads as a negative margin.
+* downward unity crossing is judged and the worst one printed. The phase is unwrapped from the
+* lowest frequency and not reduced modulo 360 degrees, so a crossing beyond -540 degrees reads
+* as a negative margin.
+
 * the loop counter is a string variable, since the destroy at the end of each loop removes
 * every vector of the current plot
 set loop_failed = 0

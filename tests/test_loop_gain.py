@@ -1,14 +1,13 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests import ngspice_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "loop_gain.cir"
-BENCHES = ROOT / "benches"
 TIMEOUT_S = 120
 
 # the deck's parameters, written into it on every run so that the closed forms below use the
@@ -77,28 +76,16 @@ def worst(name, p=PARAMS):
 
 def run_loops(folder, names, paths=None, extra="", **params):
     """Runs the deck with loop_names and loop_paths set and params changed; returns the result."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     paths = paths or [PATHS[name] for name in names]
-    deck = DECK.read_text()
-    for name, value in {**PARAMS, **params}.items():
-        line = re.search(rf"^\.param {name}=\S+$", deck, re.M)
-        assert line, f"{DECK.name} sets no {name}"
-        deck = deck.replace(line.group(0), f".param {name}={value:.12g}")
+    values = {name: f"{value:.12g}" for name, value in {**PARAMS, **params}.items()}
+    deck = ngspice_deck.set_params(DECK.read_text(), DECK.name, values)
     for name, words in (("loop_names", names), ("loop_paths", paths)):
         line = re.search(rf"^set {name} = \(.*\)$", deck, re.M)
         assert line, f"{DECK.name} sets no {name}"
         deck = deck.replace(line.group(0), f"set {name} = ( {' '.join(words)} )")
     deck = deck.replace("\n.control\n", f"\n.control\n{extra}\n")
-
-    # the deck includes benches/loop_gain.ctl relative to its folder, as the benches do
-    (folder / "loop_gain.cir").write_text(deck)
-    (folder / "benches").symlink_to(BENCHES)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        return subprocess.run(["ngspice", "-b", "loop_gain.cir"], cwd=folder,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice did not finish in {TIMEOUT_S} s")
+    # the deck includes benches/loop_gain.ctl as the stability bench does
+    return ngspice_deck.run(folder, "loop_gain.cir", deck, TIMEOUT_S)
 
 
 def figure(name, text):

@@ -1,16 +1,14 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dontdroop import rawfile, spectrum
+from tests import ngspice_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "thd_level.cir"
-BENCHES = ROOT / "benches"
 TIMEOUT_S = 60
 
 # the deck runs at code 2, which the levelling must keep
@@ -18,22 +16,9 @@ GAIN = 1.2 * (1 + 0.1 * 2)
 
 
 def run_level(folder, extra="", **params):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = DECK.read_text()
-    for name, value in params.items():
-        line = re.search(rf"^\.param {name}=\S+$", deck, re.M)
-        assert line, f"{DECK.name} sets no {name}"
-        deck = deck.replace(line.group(0), f".param {name}={value}")
+    deck = ngspice_deck.set_params(DECK.read_text(), DECK.name, params)
     deck = deck.replace("\n.control\n", f"\n{extra}\n.control\n")
-
-    (folder / "thd_level.cir").write_text(deck)
-    (folder / "benches").symlink_to(BENCHES)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        return subprocess.run(["ngspice", "-b", "thd_level.cir"], cwd=folder,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice did not finish in {TIMEOUT_S} s")
+    return ngspice_deck.run(folder, "thd_level.cir", deck, TIMEOUT_S)
 
 
 def stage_vpp(drive, saturation=100.0, clip=100.0):

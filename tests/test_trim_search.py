@@ -1,14 +1,13 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests import ngspice_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_network.cir"
-BENCHES = ROOT / "benches"
 TARGET_DB = -20.2
 TIMEOUT_S = 120
 
@@ -33,25 +32,11 @@ def nearest_code(scale, carry=0):
 
 
 def run_search(folder, scale, trim_power=1, extra="", carry=0):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = DECK.read_text()
-    for name, value in (("scale", scale), ("trim_power", trim_power), ("trim_target_db", TARGET_DB),
-                        ("carry", carry)):
-        line = re.search(rf"^\.param {name}=\S+$", deck, re.M)
-        assert line, f"{DECK.name} sets no {name}"
-        deck = deck.replace(line.group(0), f".param {name}={value}")
-
+    params = {"scale": scale, "trim_power": trim_power, "trim_target_db": TARGET_DB, "carry": carry}
+    deck = ngspice_deck.set_params(DECK.read_text(), DECK.name, params)
     deck = deck.replace("\n.control\n", f"\n{extra}\n.control\n")
-
-    # the deck includes benches/trim_search.ctl relative to its folder, as the benches do
-    (folder / "trim_network.cir").write_text(deck)
-    (folder / "benches").symlink_to(BENCHES)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        return subprocess.run(["ngspice", "-b", "trim_network.cir"], cwd=folder,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice did not finish in {TIMEOUT_S} s")
+    # the deck includes benches/trim_search.ctl as the channel benches do
+    return ngspice_deck.run(folder, "trim_network.cir", deck, TIMEOUT_S)
 
 
 def field(pattern, text):
