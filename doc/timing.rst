@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - b311805
+     - 27 min 48 s
+     - 12,642 s
+     - docs, the CMFB's phase-advance parameter renamed (the same extraction), comments and the tests' shared deck helper, against bae7b08; the same values.csv and table.md, with nothing else running
    * - bae7b08
      - 24 min 7 s
      - 11,082 s
