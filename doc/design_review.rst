@@ -72,6 +72,11 @@ The plan was reviewed before design work against the specification alone, by wor
      - costs margin
      - Loops broken in the channel; v2's phase-advance capacitance cut to a quarter (doc/failures/cmfb-v2-loop-in-channel.rst).
      - stability bench
+   * - R13
+     - A code found at 27 C, 3.3 V and held to slow, -20 C, 3.6 V, 27 MS/s reads 30.00 dB of stopband.
+     - costs margin
+     - The datasheet holds each row at the code found at its temperature and supply.
+     - datasheet
    * - C1
      - A constant-gm core's current falls by 0.59 to 0.71 from 85 C to -20 C at fixed G, so margins set at the fast corner (85 C) leave the cells clipping below 1 Vpp at fast process and -20 C.
      - serious
