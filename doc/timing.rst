@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - 0671bdf
+     - 59 min 5 s
+     - 27,329 s
+     - docs, against b311805; the same values.csv and table.md, with nothing else running. The same runs took about twice the CPU time of b311805's, which points at the machine rather than the commit; why was not looked into
    * - b311805
      - 27 min 48 s
      - 12,642 s
