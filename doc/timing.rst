@@ -15,6 +15,10 @@ Whole CI run
      - time
      - user CPU
      - what changed
+   * - 17b0a81
+     - 59 min 36 s
+     - 27,417 s
+     - docs, against 0671bdf; the same values.csv and table.md, with nothing else running
    * - 0671bdf
      - 59 min 5 s
      - 27,329 s

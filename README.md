@@ -18,7 +18,7 @@ The equaliser is drawn by layout/equaliser.py (klayout.db with the kit's PCells,
 
 ## Results
 
-A `.ci/run` of commit 574548b in a clean clone with an empty HOME took 26 min 41 s on 8 cores (doc/timing.rst). `signoff run signoff/dontdroop.toml` ended SIGNOFF PASS, with every row met at tt, slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The noise row read 245.6 / 242.3 µV at 13.5 / 27 MS/s at the slow corner and 85 C against 250 µV, power 15.23 mW at tt against 16 mW, and PSRR 49.00 / 50.59 dB at the worst of 16 mismatch samples at tt against 40 dB. Outside CI, `make psrr-corners` on the same commit read the worst sample as 52.10 / 48.80 dB at slow and 49.81 / 51.76 dB at fast ([doc/results/psrr-corners.rst](doc/results/psrr-corners.rst)). The stability bench breaks each CMFB loop's control net in the whole channel, the equaliser extracted, between the CMFB and the cells' top-source gates, at the channel's own trim code, and takes the loop gain by double injection; the worst of the six loops read 55.35 degrees (v2 at fast, 27 MS/s) and 57.79 degrees (nl at fast, 13.5 MS/s) against 45 degrees, after v2's CMFB took a quarter of the default phase-advance capacitance (doc/failures/cmfb-v2-loop-in-channel.rst). `signoff run signoff/equaliser.toml` ended SIGNOFF OPEN, which is not a sign-off: the drawn equaliser passed DRC, LVS, extraction and its planted fault, but its own boost row read 2.18 dB at slow and 2.11 dB at fast, 27 MS/s, against 2.22 dB. That row stands in signoff/pending after three recorded attempts (doc/failures/equaliser-boost-corners.rst). Every row's worst figure at each corner is in the pages generated from that run, [doc/results/dontdroop.rst](doc/results/dontdroop.rst) and [doc/results/equaliser.rst](doc/results/equaliser.rst). The ladder and bias are schematic with estimated wire loads, and the equaliser is its extraction (capacitance only) in every channel bench. The sfdr_model and model_agreement rows are figures of the Python model, whose parameters the model bench measures at the same corner. Later commits change only docs, the results pages' generator (a paragraph after the first, with its test), signoff/pending, the name of the CMFB's phase-advance parameter (cadv, with the same extraction), comments, and the tests' shared helper for decks that include a bench's .ctl file; `.ci/run`s of commits bae7b08 (24 min 7 s), b311805 (27 min 48 s) and 0671bdf (59 min 5 s, with twice the CPU time for the same runs) in clean clones printed the same values.csv and table.md to the digit.
+A `.ci/run` of commit 574548b in a clean clone with an empty HOME took 26 min 41 s on 8 cores (doc/timing.rst). `signoff run signoff/dontdroop.toml` ended SIGNOFF PASS, with every row met at tt, slow (ss, wcs passives, 3.0 V, -20 C) and fast (ff, bcs passives, 3.6 V, 85 C). The noise row read 245.6 / 242.3 µV at 13.5 / 27 MS/s at the slow corner and 85 C against 250 µV, power 15.23 mW at tt against 16 mW, and PSRR 49.00 / 50.59 dB at the worst of 16 mismatch samples at tt against 40 dB. Outside CI, `make psrr-corners` on the same commit read the worst sample as 52.10 / 48.80 dB at slow and 49.81 / 51.76 dB at fast ([doc/results/psrr-corners.rst](doc/results/psrr-corners.rst)). The stability bench breaks each CMFB loop's control net in the whole channel, the equaliser extracted, between the CMFB and the cells' top-source gates, at the channel's own trim code, and takes the loop gain by double injection; the worst of the six loops read 55.35 degrees (v2 at fast, 27 MS/s) and 57.79 degrees (nl at fast, 13.5 MS/s) against 45 degrees, after v2's CMFB took a quarter of the default phase-advance capacitance (doc/failures/cmfb-v2-loop-in-channel.rst). `signoff run signoff/equaliser.toml` ended SIGNOFF OPEN, which is not a sign-off: the drawn equaliser passed DRC, LVS, extraction and its planted fault, but its own boost row read 2.18 dB at slow and 2.11 dB at fast, 27 MS/s, against 2.22 dB. That row stands in signoff/pending after three recorded attempts (doc/failures/equaliser-boost-corners.rst). Every row's worst figure at each corner is in the pages generated from that run, [doc/results/dontdroop.rst](doc/results/dontdroop.rst) and [doc/results/equaliser.rst](doc/results/equaliser.rst). The ladder and bias are schematic with estimated wire loads, and the equaliser is its extraction (capacitance only) in every channel bench. The sfdr_model and model_agreement rows are figures of the Python model, whose parameters the model bench measures at the same corner. Later commits change only docs, the results pages' generator (a paragraph after the first, with its test), signoff/pending, the name of the CMFB's phase-advance parameter (cadv, with the same extraction), comments, and the tests' shared helper for decks that include a bench's .ctl file; `.ci/run`s of commits bae7b08 (24 min 7 s), b311805 (27 min 48 s), 0671bdf (59 min 5 s) and 17b0a81 (59 min 36 s), the last two with twice the CPU time for the same runs, in clean clones printed the same values.csv and table.md to the digit.
 
 The cell's own bench (`make crossings`, schematic) holds every current source and cascode at least 60.1 mV above saturation with its outputs at vcm ± 0.25 V at every crossing, at the code that the channel trims to there and the next, and the channel's response and thd benches hold their rows at the crossings where they ran (doc/crossings.rst).
 
